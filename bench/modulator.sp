@@ -1,0 +1,42 @@
+lodsig modulator, dc input, reset then 192 clocks
+.param period=390.625n
+.param level={dc_level}
+.param tfirst={4*period}
+.param tstop={195.5*period}
+.csparam period={period}
+.csparam tfirst={tfirst}
+.csparam tstop={tstop}
+
+* supply, clock and reset through real source impedances
+vsup vsrc 0 {vdd}
+rsup vsrc vdd 0.5
+vclk clks 0 pulse(0 {vdd} {period/4} 2n 2n {period/2-2n} {period})
+rclk clks clk 50
+vrst rsts 0 pwl(0 {vdd} {2.5*period} {vdd} {2.5*period+2n} 0)
+rrst rsts reset 1k
+
+* pga output, 0.9 V common mode, and the reference
+vinp inps 0 {0.9+0.4*level}
+vinn inns 0 {0.9-0.4*level}
+rinp inps inp 200
+rinn inns inn 200
+vrefp refps 0 1.3
+vrefn refns 0 0.5
+rrefp refps refp 10
+rrefn refns refn 10
+
+xdut vdd 0 clk reset inp inn refp refn dout lodsig
+cdout dout 0 10f
+
+.options method=gear
+.control
+save v(dout) v(vdd) i(vsup)
+tran $&period $&tstop $&tfirst
+let psup = -v(vdd)*i(vsup)
+meas tran pavg avg psup from=$&tfirst to=$&tstop
+let power = pavg*1e6
+echo "power_uw = $&power"
+linearize v(dout) v(vdd)
+wrdata bits.txt v(dout) v(vdd)
+.endc
+.end

@@ -1,0 +1,74 @@
+lodsig untrimmed offsets of ota1 and the comparator, one mismatch sample
+.param period=390.625n
+.param ramp=30m
+.param clocks=150
+.param tramp={clocks*period}
+.param tstart={20*period}
+.csparam tstart={tstart}
+.csparam tend={tstart+tramp}
+.csparam half={0.5*vdd}
+
+vsup vsrc 0 {vdd}
+rsup vsrc vdd 0.5
+vcm vcms 0 {0.5*vdd}
+rcm vcms vcm 100
+vcmi vcmis 0 {0.222*vdd}
+rcmi vcmis vcmi 100
+
+* phases with real edges, p1 while the bench clock is high
+vp1 p1s 0 pulse(0 {vdd} {period/4+2n} 1n 1n {period/2-5n} {period})
+vp1b p1bs 0 pulse({vdd} 0 {period/4+2n} 1n 1n {period/2-5n} {period})
+vp2 p2s 0 pulse(0 {vdd} {3*period/4+2n} 1n 1n {period/2-5n} {period})
+vp2b p2bs 0 pulse({vdd} 0 {3*period/4+2n} 1n 1n {period/2-5n} {period})
+vp2a p2as 0 pulse(0 {vdd} {3*period/4+2n} 1n 1n {period/2-7n} {period})
+vp2ab p2abs 0 pulse({vdd} 0 {3*period/4+2n} 1n 1n {period/2-7n} {period})
+rp1 p1s p1 100
+rp1b p1bs p1b 100
+rp2 p2s p2 100
+rp2b p2bs p2b 100
+rp2a p2as p2a 100
+rp2ab p2abs p2ab 100
+vrst rsts 0 pwl(0 {vdd} {2*period} {vdd} {2*period+2n} 0)
+rrst rsts rst 1k
+
+* ota1 in open loop, inputs set by a slow servo that nulls the output
+ib1 ib1 0 10u
+xota vdd 0 sp sn op on p1 p1b p2 p2b vcm ib1 ota1
+cop op 0 1.5p
+con on 0 1.5p
+gservo ctl 0 op on 2.5e-7
+cservo ctl 0 1n
+bsp sps 0 v=v(vcmi)+v(ctl)/2
+bsn sns 0 v=v(vcmi)-v(ctl)/2
+rsp sps sp 1k
+rsn sns sn 1k
+
+* comparator on a slow differential ramp about vcm
+ibc vdd ibc 2.5u
+bwp wps 0 v=v(vcm)+v(ramp)/2
+bwn wns 0 v=v(vcm)-v(ramp)/2
+vramp ramp 0 pwl(0 {-ramp} {tstart} {-ramp} {tstart+tramp} {ramp})
+rwp wps wp 1k
+rwn wns wn 1k
+cwp wp 0 30f
+cwn wn 0 30f
+xcmp vdd 0 wp wn p2a p2ab rst ibc bit bitb comparator
+
+.control
+save v(sp) v(sn) v(op) v(on) v(wp) v(wn) v(bit) v(ctl)
+tran 1n $&tend 0 2n
+meas tran ota_in find v(ctl) at=$&tstart
+meas tran ota_out find v(op,on) at=$&tstart
+meas tran bit_low find v(bit) at=$&tstart
+meas tran tflip when v(bit)=$&half rise=1 from=$&tstart
+meas tran trip find v(wp,wn) at=tflip
+let ota1_mv = 1000*ota_in
+let comparator_mv = 1000*trip
+let ota_out_mv = 1000*ota_out
+echo "ota_out_mv = $&ota_out_mv"
+if abs(ota_out_mv) < 1 and bit_low < $&half
+  echo "ota1_mv = $&ota1_mv"
+  echo "comparator_mv = $&comparator_mv"
+end
+.endc
+.end
