@@ -44,7 +44,7 @@ cdout dout vss 50f
 
 .control
 save clk rst p1 p1b p1a p1ab p2 p2b p2a p2ab dacp dacpb dacn dacnb dout i(vsense)
-tran 0.05n 2.74u
+tran 0.5n 2.74u
 let period = 390.625e-9
 let vmid = 0.5*vecmax(v(clk))
 let vlow = 0.1*vecmax(v(clk))

@@ -10,8 +10,8 @@ bias start-up on a supply ramp
 .csparam stop_time = {ramp + 100u}
 
 * supply ramp
-vramp ramp 0 pwl(0 0 {ramp} {vdd})
-rsource ramp vdd 10
+vramp source 0 pwl(0 0 {ramp} {vdd})
+rsource source vdd 10
 vbias_supply vdd vdd_bias 0
 
 xbias vdd_bias 0 ib_ota1 ib_ota2 ib_sum ib_cmp bias
@@ -37,7 +37,7 @@ save i(vmeas_ota1) i(vmeas_ota2) i(vmeas_sum) i(vmeas_cmp) i(vbias_supply) v(vdd
 save @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id] @m.xbias.xm6.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xbias.xm7.msky130_fd_pr__nfet_01v8[id] @m.xbias.xm10.msky130_fd_pr__nfet_01v8[id]
 
-* keep the step under 0.1 us so the 2% band is resolved around the end of the ramp
+* a 100 ns step limit resolves the 2% band around the end of the ramp
 set tstop = "$&const.stop_time"
 tran 10n $tstop 0 100n
 
@@ -46,6 +46,7 @@ let supply = const.supply
 let stop_time = const.stop_time
 let start_time = ramp_time*1.62/supply
 let last = length(time) - 1
+let end_time = time[last]
 
 * branch currents and design values
 let wave_ota1 = abs(i(vmeas_ota1))
@@ -85,8 +86,8 @@ let supply_current = abs(i(vbias_supply)[last])
 echo "bias supply $&supply_current A"
 
 * figures only from a run that reached its stop time
-if time[last] lt 0.999*stop_time
-  echo "run stopped early at $&time[last] s, no figures"
+if end_time lt 0.999*stop_time
+  echo "run stopped early at $&end_time s, no figures"
 else
   let settle = (latest - start_time)*1e6
   if settle lt 0

@@ -1,6 +1,7 @@
 .subckt bias vdd vss ib_ota1 ib_ota2 ib_sum ib_cmp
 
 * beta-multiplier core
+* long channels keep the mirrors flat over the supply, and the resistor length sets 2.5 uA at tt
 xm1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2a ncore nbias degen vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2b ncore nbias degen vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -10,11 +11,13 @@ xr1 degen vss vss sky130_fd_pr__res_high_po w=1.41 l=148
 xm3 pmirror pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* core cascodes hold the mirror and the degenerated pair off the supply, so the current moves less than 0.2% from 1.62 V to 1.98 V
+* core cascodes
+* without them the core current moves about 2% between 1.66 V and 1.98 V at the fast corner, the whole start-up tolerance
 xm5 nbias pcasc pmirror vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm6 pbias ncasc ncore vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * cascode gate bias
+* the narrow diodes leave about 0.2 V across each mirror at the slow corner
 xm7 pcasc nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm8 pcasc pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm9 ncasc pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
