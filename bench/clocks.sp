@@ -59,6 +59,32 @@ meas tran clk_release when v(clk)=$&vmid fall=1 td=$&tstart
 meas tran rst_release when v(rst)=$&vmid fall=1 td=$&tstart
 let assert_ns = (rst_assert - clk_assert)*1e9
 let release_ns = (rst_release - clk_release)*1e9
+let on_falling = (assert_ns gt 0) * (assert_ns lt 20) * (release_ns gt 0) * (release_ns lt 20)
+
+* levels of the dac drives, dout and rst, against the bit pattern
+let errors = 0
+let tcheck = 5.25*period
+foreach n dacp dacpb dacn dacnb
+  meas tran high_$n find v($n) at=$&tcheck
+end
+let errors = errors + (high_dacp lt vmid) + (high_dacpb gt vmid) + (high_dacn gt vmid) + (high_dacnb lt vmid)
+let tcheck = 5.75*period
+foreach n dacp dacn dout
+  meas tran hold_$n find v($n) at=$&tcheck
+end
+let errors = errors + (hold_dacp gt vmid) + (hold_dacn gt vmid) + (hold_dout lt vmid)
+let tcheck = 6.25*period
+foreach n dacp dacpb dacn dacnb
+  meas tran low_$n find v($n) at=$&tcheck
+end
+let errors = errors + (low_dacp gt vmid) + (low_dacpb lt vmid) + (low_dacn lt vmid) + (low_dacnb gt vmid)
+let tcheck = 6.75*period
+meas tran last_dout find v(dout) at=$&tcheck
+let tcheck = 3*period
+meas tran rst_on find v(rst) at=$&tcheck
+let tcheck = 4*period
+meas tran rst_off find v(rst) at=$&tcheck
+let errors = errors + (last_dout gt vmid) + (rst_on lt vmid) + (rst_off gt vmid)
 
 * fifth clock with dacp, sixth with dacn
 let tstart = 4.9*period
@@ -116,6 +142,8 @@ echo "rise_align_ns = $&align"
 echo "edge_ns = $&edge"
 echo "rst_assert_ns = $&assert_ns"
 echo "rst_release_ns = $&release_ns"
+echo "rst_on_falling_edge = $&on_falling"
+echo "logic_errors = $&errors"
 echo "supply_ua = $&supply"
 .endc
 

@@ -11,6 +11,8 @@ CP = 0.3e-12
 C_OUT = 0.35e-12
 
 NAMES = ("white_v2hz", "gm_s", "flicker_v2")
+COMMON_MODES = ("int1_out_cm_mv", "ota1_out_cm_mv")
+COMMON_MODE_MV = 20
 
 
 def ktc_v2(temp_k, cs=CS1, osr=OSR):
@@ -44,14 +46,17 @@ def read_figures(path):
     with open(path) as handle:
         for line in handle:
             match = pattern.match(line)
-            if match and match.group(1) in NAMES:
+            if match and match.group(1) in NAMES + COMMON_MODES:
                 figures[match.group(1)] = float(match.group(2))
-    missing = [name for name in NAMES if name not in figures]
+    missing = [name for name in NAMES + COMMON_MODES if name not in figures]
     if missing:
         raise ValueError(f"{path}: no figure for {', '.join(missing)}")
-    for name, value in figures.items():
-        if not math.isfinite(value) or value <= 0:
-            raise ValueError(f"{path}: {name} = {value} is not a positive number")
+    for name in NAMES:
+        if not math.isfinite(figures[name]) or figures[name] <= 0:
+            raise ValueError(f"{path}: {name} = {figures[name]} is not a positive number")
+    for name in COMMON_MODES:
+        if not abs(figures[name]) <= COMMON_MODE_MV:
+            raise ValueError(f"{path}: {name} = {figures[name]}, more than {COMMON_MODE_MV} mV off vcm")
     return figures
 
 

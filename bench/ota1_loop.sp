@@ -43,20 +43,22 @@ vtbn gbn sbn dc 0 ac 0
 itbp 0 gbp dc 0 ac 0
 itbn 0 gbn dc 0 ac 0
 
-* summing nodes: 100k to vcmi while settling, then 1T at the settled level
-rsap sap hsap 100k
-rsan san hsan 100k
-rsbp sbp hsbp 100k
-rsbn sbn hsbn 100k
+* dc holds: inductors fix the level exactly, where a 1T resistor would leave these
+* high-gain nodes to the solver's current tolerance; they are raised to 1e12 H, above
+* 1T from 0.16 Hz up, once the transient is done
+lsap sap hsap 1e6
+lsan san hsan 1e6
+lsbp sbp hsbp 1e6
+lsbn sbn hsbn 1e6
 vsap hsap 0 {0.222*vdd}
 vsan hsan 0 {0.222*vdd}
 vsbp hsbp 0 {0.222*vdd}
 vsbn hsbn 0 {0.222*vdd}
 
 * cmfb control hold, also the common-mode loop break
-rcta xa.ctrl hcta 1e12
+lcta xa.ctrl hcta 1e6
 vcta hcta 0 dc 0 ac 0
-rctb xb.ctrl hctb 1e12
+lctb xb.ctrl hctb 1e6
 vctb hctb 0 dc 0 ac 0
 
 * output forcing for the common-mode return path
@@ -114,9 +116,8 @@ let opa = 0
 let ona = 0
 let opb = 0
 let onb = 0
-let cva = 0
-let cvb = 0
 let idd = 0
+let settled = 0
 let aol = 0
 let rta = 0
 let rtb = 0
@@ -127,30 +128,29 @@ let hcmb = 0
 let tcma = 0
 let tcmb = 0
 
-* the control node sees switch junction leakage of about a picoampere, and its gain to
-* the output common mode is in the thousands, so the source behind its 1T is found by
-* bisection on the output common mode over a wide range
+* the control node gain to the output common mode is in the thousands, so its hold
+* level is found by bisection on the output common mode
 op
 let vd = v(vdd)
 let tga = v(vcma)
 let tgb = v(vcmb)
-let loa = v(xa.vbn) - 3
-let hia = v(xa.vbn) + 3
-let lob = v(xb.vbn) - 3
-let hib = v(xb.vbn) + 3
+let loa = v(xa.vbn) - 0.3
+let hia = v(xa.vbn) + 0.3
+let lob = v(xb.vbn) - 0.3
+let hib = v(xb.vbn) + 0.3
 let step = 0
-while step < 34
+while step lt 34
   let mida = (loa + hia)/2
   let midb = (lob + hib)/2
   alter vcta dc = $&mida
   alter vctb dc = $&midb
   op
-  if (v(outpa) + v(outna))/2 > tga
+  if (v(outpa) + v(outna))/2 gt tga
     let loa = mida
   else
     let hia = mida
   end
-  if (v(outpb) + v(outnb))/2 > tgb
+  if (v(outpb) + v(outnb))/2 gt tgb
     let lob = midb
   else
     let hib = midb
@@ -159,24 +159,29 @@ while step < 34
   let step = step + 1
 end
 
-* settle the clocked cmfb for 60 clocks
+* settle the clocked cmfb for 60 clocks; gear, because trapezoidal integration
+* stalls on the hold inductors at the fast corner
+option method=gear
 tran 0.5n 23.4375u 0 1n
-meas tran ocpa find v(outpa) at=23.2285u
-meas tran ocna find v(outna) at=23.2285u
-meas tran sapv find v(sap) at=23.2285u
-meas tran sanv find v(san) at=23.2285u
-meas tran ocpb find v(outpb) at=23.4235u
-meas tran ocnb find v(outnb) at=23.4235u
-meas tran sbpv find v(sbp) at=23.4235u
-meas tran sbnv find v(sbn) at=23.4235u
-let tga = (ocpa + ocna)/2
-let tgb = (ocpb + ocnb)/2
-let loa = mida - 3
-let hia = mida + 3
-let lob = midb - 3
-let hib = midb + 3
+let settled = time[length(time) - 1] gt 23.43e-6
+if settled
+  meas tran ocpa find v(outpa) at=23.2285u
+  meas tran ocna find v(outna) at=23.2285u
+  meas tran sapv find v(sap) at=23.2285u
+  meas tran sanv find v(san) at=23.2285u
+  meas tran ocpb find v(outpb) at=23.4235u
+  meas tran ocnb find v(outnb) at=23.4235u
+  meas tran sbpv find v(sbp) at=23.4235u
+  meas tran sbnv find v(sbn) at=23.4235u
+  let tga = (ocpa + ocna)/2
+  let tgb = (ocpb + ocnb)/2
+end
+let loa = mida - 0.05
+let hia = mida + 0.05
+let lob = midb - 0.05
+let hib = midb + 0.05
 
-* freeze a in p1 and b in p2, summing nodes on 1T at their settled levels
+* freeze a in p1 and b in p2, summing nodes held at their settled levels
 alter vp1a dc = vd
 alter vp1ba dc = 0
 alter vp2a dc = 0
@@ -185,29 +190,33 @@ alter vp1b dc = 0
 alter vp1bb dc = vd
 alter vp2b dc = vd
 alter vp2bb dc = 0
-alter rsap = 1e12
-alter rsan = 1e12
-alter rsbp = 1e12
-alter rsbn = 1e12
 alter vsap dc = sapv
 alter vsan dc = sanv
 alter vsbp dc = sbpv
 alter vsbn dc = sbnv
+alter lsap = 1e12
+alter lsan = 1e12
+alter lsbp = 1e12
+alter lsbn = 1e12
+alter lcta = 1e12
+alter lctb = 1e12
 
-* control hold that reproduces the settled output common mode
+* control hold that reproduces the settled output common mode; the output is a 10 Mohm
+* node, so the default reltol would leave its level to about 10 mV
+option reltol=1e-6
 let step = 0
-while step < 34
+while step lt 34
   let mida = (loa + hia)/2
   let midb = (lob + hib)/2
   alter vcta dc = $&mida
   alter vctb dc = $&midb
   op
-  if (v(outpa) + v(outna))/2 > tga
+  if (v(outpa) + v(outna))/2 gt tga
     let loa = mida
   else
     let hia = mida
   end
-  if (v(outpb) + v(outnb))/2 > tgb
+  if (v(outpb) + v(outnb))/2 gt tgb
     let lob = midb
   else
     let hib = midb
@@ -222,17 +231,15 @@ alter vctb dc = midb
 op
 let cma = 1000*((v(outpa) + v(outna))/2 - v(vcma))
 let cmb = 1000*((v(outpb) + v(outnb))/2 - v(vcmb))
-let oka = abs(cma) <= 20
-let okb = abs(cmb) <= 20
+let oka = settled & abs(cma) le 20
+let okb = settled & abs(cmb) le 20
 let opa = v(outpa)
 let ona = v(outna)
 let opb = v(outpb)
 let onb = v(outnb)
-let cva = v(xa.ctrl)
-let cvb = v(xb.ctrl)
 let idd = -1e6*i(vs)/2
-echo "out_cm_mv = $&cma"
-echo "hold_out_cm_mv = $&cmb"
+echo "out_cm_p1_mv = $&cma"
+echo "out_cm_p2_mv = $&cmb"
 echo "idd_ua = $&idd"
 
 * differential voltage injection
@@ -267,19 +274,15 @@ alter itbp acmag = 0
 alter itbn acmag = 0
 
 * common mode, forward: control node driven, output common mode observed
-alter rcta = 1
-alter rctb = 1
-alter vcta dc = cva
-alter vctb dc = cvb
+alter lcta = 1e-9
+alter lctb = 1e-9
 alter vcta acmag = 1
 alter vctb acmag = 1
 ac dec 20 10 3g
 let hcma = (v(outpa) + v(outna))/2
 let hcmb = (v(outpb) + v(outnb))/2
-alter rcta = 1e12
-alter rctb = 1e12
-alter vcta dc = mida
-alter vctb dc = midb
+alter lcta = 1e12
+alter lctb = 1e12
 alter vcta acmag = 0
 alter vctb acmag = 0
 
@@ -308,9 +311,9 @@ foreach loop aol tdma tdmb tcma tcmb
   let k = 1
   let fx = -1
   let px = 0
-  while k < n
-    if gdb[k-1] >= 0
-      if gdb[k] < 0
+  while k lt n
+    if gdb[k-1] ge 0
+      if gdb[k] lt 0
         let w = gdb[k-1]/(gdb[k-1] - gdb[k])
         let fx = real(exp(ln(frequency[k-1]) + w*(ln(frequency[k]) - ln(frequency[k-1]))))
         let px = 180 + real(gph[k-1] + w*(gph[k] - gph[k-1]))
@@ -326,30 +329,29 @@ end
 let gdc = db(aol[0])
 if oka
   echo "gain_db = $&gdc"
-  if f_aol > 0
+  if f_aol gt 0
     echo "ugb_mhz = $&f_aol"
     echo "pm_deg = $&pm_aol"
   end
-  if f_tdma > 0
+  if f_tdma gt 0
     echo "loop_ugb_mhz = $&f_tdma"
   end
 end
 if okb
-  if f_tdmb > 0
+  if f_tdmb gt 0
     echo "hold_pm_deg = $&pm_tdmb"
   end
 end
 if oka & okb
-  if f_tcma > 0
-    if f_tcmb > 0
+  if f_tcma gt 0
+    if f_tcmb gt 0
       let cmpm = pm_tcma
-      if pm_tcmb < cmpm
+      if pm_tcmb lt cmpm
         let cmpm = pm_tcmb
       end
       echo "cm_pm_deg = $&cmpm"
     end
   end
 end
-echo "idd_ua = $&idd"
 .endc
 .end

@@ -1,30 +1,30 @@
 .subckt clockgen vdd vss clk reset bit bitb p1 p1b p1a p1ab p2 p2b p2a p2ab dacp dacpb dacn dacnb rst rstb dout
 
 * clock input and tie cell
-xclkin clk vss vss vdd vdd clkb sky130_fd_sc_hd__inv_2
-xclkbuf clkb vss vss vdd vdd clkt sky130_fd_sc_hd__inv_2
+xclkn clk vss vss vdd vdd clkn sky130_fd_sc_hd__inv_2
+xclkp clkn vss vss vdd vdd clkp sky130_fd_sc_hd__inv_2
 xtie vss vss vdd vdd high low sky130_fd_sc_hd__conb_1
 
 * phase 1 core
-xnor1 clkb fb2 vss vss vdd vdd x1 sky130_fd_sc_hd__nor2_1
-xadv1_1 x1 vss vss vdd vdd adv1_1 sky130_fd_sc_hd__dlygate4sd3_1
-xadv1_2 adv1_1 vss vss vdd vdd adv1_2 sky130_fd_sc_hd__dlygate4sd3_1
-xadv1_3 adv1_2 vss vss vdd vdd adv1_3 sky130_fd_sc_hd__dlygate4sd3_1
-xadv1_4 adv1_3 vss vss vdd vdd adv1_4 sky130_fd_sc_hd__dlygate4sd3_1
-xadv1_5 adv1_4 vss vss vdd vdd x1d sky130_fd_sc_hd__dlygate4sd3_1
-xinv1 x1 vss vss vdd vdd x1b sky130_fd_sc_hd__inv_1
-xinv1d x1d vss vss vdd vdd x1db sky130_fd_sc_hd__inv_1
+xearly1 clkn p2done vss vss vdd vdd early1 sky130_fd_sc_hd__nor2_1
+xadvance1_1 early1 vss vss vdd vdd advance1_1 sky130_fd_sc_hd__dlygate4sd3_1
+xadvance1_2 advance1_1 vss vss vdd vdd advance1_2 sky130_fd_sc_hd__dlygate4sd3_1
+xadvance1_3 advance1_2 vss vss vdd vdd advance1_3 sky130_fd_sc_hd__dlygate4sd3_1
+xadvance1_4 advance1_3 vss vss vdd vdd advance1_4 sky130_fd_sc_hd__dlygate4sd3_1
+xlate1 advance1_4 vss vss vdd vdd late1 sky130_fd_sc_hd__dlygate4sd3_1
+xearly1n early1 vss vss vdd vdd early1n sky130_fd_sc_hd__inv_1
+xlate1n late1 vss vss vdd vdd late1n sky130_fd_sc_hd__inv_1
 
 * p1 and p1a with complements
 * the true and complement paths each pass one gate and one driver, so their edges stay aligned
-xn1 x1 x1d vss vss vdd vdd n1 sky130_fd_sc_hd__nor2_1
-xm1 x1b x1db vss vss vdd vdd m1 sky130_fd_sc_hd__nand2_1
-xn1a x1 low vss vss vdd vdd n1a sky130_fd_sc_hd__nor2_1
-xm1a x1b high vss vss vdd vdd m1a sky130_fd_sc_hd__nand2_1
-xdrv1 n1 vss vss vdd vdd p1 sky130_fd_sc_hd__clkinv_4
-xdrv1b m1 vss vss vdd vdd p1b sky130_fd_sc_hd__clkinv_4
-xdrv1a n1a vss vss vdd vdd p1a sky130_fd_sc_hd__clkinv_4
-xdrv1ab m1a vss vss vdd vdd p1ab sky130_fd_sc_hd__clkinv_4
+xp1n early1 late1 vss vss vdd vdd p1n sky130_fd_sc_hd__nor2_2
+xp1bn early1n late1n vss vss vdd vdd p1bn sky130_fd_sc_hd__nand2_1
+xp1an early1 low vss vss vdd vdd p1an sky130_fd_sc_hd__nor2_2
+xp1abn early1n high vss vss vdd vdd p1abn sky130_fd_sc_hd__nand2_1
+xp1 p1n vss vss vdd vdd p1 sky130_fd_sc_hd__clkinv_4
+xp1b p1bn vss vss vdd vdd p1b sky130_fd_sc_hd__clkinv_4
+xp1a p1an vss vss vdd vdd p1a sky130_fd_sc_hd__clkinv_4
+xp1ab p1abn vss vss vdd vdd p1ab sky130_fd_sc_hd__clkinv_4
 
 * non-overlap delay from p1
 * sensed at the driven p1 line, so the gap includes its own load-dependent fall
@@ -35,27 +35,27 @@ xgap1_4 gap1_3 vss vss vdd vdd gap1_4 sky130_fd_sc_hd__dlygate4sd3_1
 xgap1_5 gap1_4 vss vss vdd vdd gap1_5 sky130_fd_sc_hd__dlygate4sd3_1
 xgap1_6 gap1_5 vss vss vdd vdd gap1_6 sky130_fd_sc_hd__dlygate4sd3_1
 xgap1_7 gap1_6 vss vss vdd vdd gap1_7 sky130_fd_sc_hd__dlygate4sd3_1
-xgap1_8 gap1_7 vss vss vdd vdd fb1 sky130_fd_sc_hd__dlygate4sd3_1
+xp1done gap1_7 vss vss vdd vdd p1done sky130_fd_sc_hd__dlygate4sd3_1
 
 * phase 2 core
-xnor2 clkt fb1 vss vss vdd vdd x2 sky130_fd_sc_hd__nor2_1
-xadv2_1 x2 vss vss vdd vdd adv2_1 sky130_fd_sc_hd__dlygate4sd3_1
-xadv2_2 adv2_1 vss vss vdd vdd adv2_2 sky130_fd_sc_hd__dlygate4sd3_1
-xadv2_3 adv2_2 vss vss vdd vdd adv2_3 sky130_fd_sc_hd__dlygate4sd3_1
-xadv2_4 adv2_3 vss vss vdd vdd adv2_4 sky130_fd_sc_hd__dlygate4sd3_1
-xadv2_5 adv2_4 vss vss vdd vdd x2d sky130_fd_sc_hd__dlygate4sd3_1
-xinv2 x2 vss vss vdd vdd x2b sky130_fd_sc_hd__inv_1
-xinv2d x2d vss vss vdd vdd x2db sky130_fd_sc_hd__inv_1
+xearly2 clkp p1done vss vss vdd vdd early2 sky130_fd_sc_hd__nor2_1
+xadvance2_1 early2 vss vss vdd vdd advance2_1 sky130_fd_sc_hd__dlygate4sd3_1
+xadvance2_2 advance2_1 vss vss vdd vdd advance2_2 sky130_fd_sc_hd__dlygate4sd3_1
+xadvance2_3 advance2_2 vss vss vdd vdd advance2_3 sky130_fd_sc_hd__dlygate4sd3_1
+xadvance2_4 advance2_3 vss vss vdd vdd advance2_4 sky130_fd_sc_hd__dlygate4sd3_1
+xlate2 advance2_4 vss vss vdd vdd late2 sky130_fd_sc_hd__dlygate4sd3_1
+xearly2n early2 vss vss vdd vdd early2n sky130_fd_sc_hd__inv_1
+xlate2n late2 vss vss vdd vdd late2n sky130_fd_sc_hd__inv_1
 
 * p2 and p2a with complements
-xn2 x2 x2d vss vss vdd vdd n2 sky130_fd_sc_hd__nor2_1
-xm2 x2b x2db vss vss vdd vdd m2 sky130_fd_sc_hd__nand2_1
-xn2a x2 low vss vss vdd vdd n2a sky130_fd_sc_hd__nor2_1
-xm2a x2b high vss vss vdd vdd m2a sky130_fd_sc_hd__nand2_1
-xdrv2 n2 vss vss vdd vdd p2 sky130_fd_sc_hd__clkinv_4
-xdrv2b m2 vss vss vdd vdd p2b sky130_fd_sc_hd__clkinv_4
-xdrv2a n2a vss vss vdd vdd p2a sky130_fd_sc_hd__clkinv_4
-xdrv2ab m2a vss vss vdd vdd p2ab sky130_fd_sc_hd__clkinv_4
+xp2n early2 late2 vss vss vdd vdd p2n sky130_fd_sc_hd__nor2_2
+xp2bn early2n late2n vss vss vdd vdd p2bn sky130_fd_sc_hd__nand2_1
+xp2an early2 low vss vss vdd vdd p2an sky130_fd_sc_hd__nor2_2
+xp2abn early2n high vss vss vdd vdd p2abn sky130_fd_sc_hd__nand2_1
+xp2 p2n vss vss vdd vdd p2 sky130_fd_sc_hd__clkinv_4
+xp2b p2bn vss vss vdd vdd p2b sky130_fd_sc_hd__clkinv_4
+xp2a p2an vss vss vdd vdd p2a sky130_fd_sc_hd__clkinv_4
+xp2ab p2abn vss vss vdd vdd p2ab sky130_fd_sc_hd__clkinv_4
 
 * non-overlap delay from p2
 xgap2_1 p2 vss vss vdd vdd gap2_1 sky130_fd_sc_hd__dlygate4sd3_1
@@ -65,28 +65,29 @@ xgap2_4 gap2_3 vss vss vdd vdd gap2_4 sky130_fd_sc_hd__dlygate4sd3_1
 xgap2_5 gap2_4 vss vss vdd vdd gap2_5 sky130_fd_sc_hd__dlygate4sd3_1
 xgap2_6 gap2_5 vss vss vdd vdd gap2_6 sky130_fd_sc_hd__dlygate4sd3_1
 xgap2_7 gap2_6 vss vss vdd vdd gap2_7 sky130_fd_sc_hd__dlygate4sd3_1
-xgap2_8 gap2_7 vss vss vdd vdd fb2 sky130_fd_sc_hd__dlygate4sd3_1
+xp2done gap2_7 vss vss vdd vdd p2done sky130_fd_sc_hd__dlygate4sd3_1
 
 * dac drives
 * both bit and bitb are decoded, so refp and refn stay apart while the sr latch changes
 xbitn bit vss vss vdd vdd bitn sky130_fd_sc_hd__inv_1
 xbitbn bitb vss vss vdd vdd bitbn sky130_fd_sc_hd__inv_1
-xdp m1 bit bitbn vss vss vdd vdd dpn sky130_fd_sc_hd__nand3_1
-xdpb n1 bitn bitb vss vss vdd vdd dpp sky130_fd_sc_hd__nor3_1
-xdn m1 bitb bitn vss vss vdd vdd dnn sky130_fd_sc_hd__nand3_1
-xdnb n1 bitbn bit vss vss vdd vdd dnp sky130_fd_sc_hd__nor3_1
-xdrvdp dpn vss vss vdd vdd dacp sky130_fd_sc_hd__clkinv_4
-xdrvdpb dpp vss vss vdd vdd dacpb sky130_fd_sc_hd__clkinv_4
-xdrvdn dnn vss vss vdd vdd dacn sky130_fd_sc_hd__clkinv_4
-xdrvdnb dnp vss vss vdd vdd dacnb sky130_fd_sc_hd__clkinv_4
+xdacpn p1bn bit bitbn vss vss vdd vdd dacpn sky130_fd_sc_hd__nand3_1
+xdacpbn p1n bitn bitb vss vss vdd vdd dacpbn sky130_fd_sc_hd__nor3_2
+xdacnn p1bn bitb bitn vss vss vdd vdd dacnn sky130_fd_sc_hd__nand3_1
+xdacnbn p1n bitbn bit vss vss vdd vdd dacnbn sky130_fd_sc_hd__nor3_2
+xdacp dacpn vss vss vdd vdd dacp sky130_fd_sc_hd__clkinv_4
+xdacpb dacpbn vss vss vdd vdd dacpb sky130_fd_sc_hd__clkinv_4
+xdacn dacnn vss vss vdd vdd dacn sky130_fd_sc_hd__clkinv_4
+xdacnb dacnbn vss vss vdd vdd dacnb sky130_fd_sc_hd__clkinv_4
 
 * reset synchroniser on the falling clock edge
-xsync1 clkb reset vss vss vdd vdd sync sky130_fd_sc_hd__dfxtp_1
-xsync2 clkb sync vss vss vdd vdd rsth sky130_fd_sc_hd__dfxtp_1
-xdrvrst rsth vss vss vdd vdd rst sky130_fd_sc_hd__buf_4
-xdrvrstb rsth vss vss vdd vdd rstb sky130_fd_sc_hd__inv_4
+xsync clkn reset vss vss vdd vdd sync sky130_fd_sc_hd__dfxtp_1
+xrstq clkn sync vss vss vdd vdd rstq sky130_fd_sc_hd__dfxtp_1
+xrst rstq vss vss vdd vdd rst sky130_fd_sc_hd__buf_4
+xrstb rstq vss vss vdd vdd rstb sky130_fd_sc_hd__inv_4
 
 * output bit retimed on the falling clock edge
-xretime clkb bit vss vss vdd vdd dout sky130_fd_sc_hd__dfxtp_2
+xdout clkn bit vss vss vdd vdd dout sky130_fd_sc_hd__dfxtp_2
 
 .ends clockgen
+

@@ -64,6 +64,9 @@ def test_larger_flicker_in_both_orders_gives_a_larger_total():
     assert ne.estimate(temp, white, gm, 1e-10)[2] == large
 
 
+GOOD_CM = ["int1_out_cm_mv = -1.4", "ota1_out_cm_mv = 0.5"]
+
+
 def write_log(folder, lines):
     (folder / "run.log").write_text("\n".join(lines) + "\n")
 
@@ -75,17 +78,20 @@ def run_script(folder, temp=85):
 
 
 def test_script_prints_the_estimate(tmp_path):
-    write_log(tmp_path, ["white_v2hz = 1.0e-16", "gm_s = 2.45e-4", "flicker_v2 = 6.4e-11", "noise"])
+    write_log(tmp_path, ["white_v2hz = 1.0e-16", "gm_s = 2.45e-4", "flicker_v2 = 6.4e-11", "noise"] + GOOD_CM)
     result = run_script(tmp_path)
     assert result.returncode == 0
     assert any(line.startswith("input_uvrms = ") for line in result.stdout.splitlines())
 
 
 @pytest.mark.parametrize("lines", [
-    ["gm_s = 2.45e-4", "flicker_v2 = 6.4e-11"],
-    ["white_v2hz = garbage", "gm_s = 2.45e-4", "flicker_v2 = 6.4e-11"],
-    ["white_v2hz = -1e-16", "gm_s = 2.45e-4", "flicker_v2 = 6.4e-11"],
-    ["white_v2hz = nan", "gm_s = 2.45e-4", "flicker_v2 = 6.4e-11"],
+    ["gm_s = 2.45e-4", "flicker_v2 = 6.4e-11"] + GOOD_CM,
+    ["white_v2hz = garbage", "gm_s = 2.45e-4", "flicker_v2 = 6.4e-11"] + GOOD_CM,
+    ["white_v2hz = -1e-16", "gm_s = 2.45e-4", "flicker_v2 = 6.4e-11"] + GOOD_CM,
+    ["white_v2hz = nan", "gm_s = 2.45e-4", "flicker_v2 = 6.4e-11"] + GOOD_CM,
+    ["white_v2hz = 1.0e-16", "gm_s = 2.45e-4", "flicker_v2 = 6.4e-11", "int1_out_cm_mv = 25", "ota1_out_cm_mv = 0"],
+    ["white_v2hz = 1.0e-16", "gm_s = 2.45e-4", "flicker_v2 = 6.4e-11", "int1_out_cm_mv = 0", "ota1_out_cm_mv = -21"],
+    ["white_v2hz = 1.0e-16", "gm_s = 2.45e-4", "flicker_v2 = 6.4e-11", "int1_out_cm_mv = 0"],
 ])
 def test_script_fails_without_a_figure_on_a_bad_log(tmp_path, lines):
     write_log(tmp_path, lines)
