@@ -3,7 +3,7 @@ lodsig untrimmed offsets of ota1 and the comparator, one mismatch sample
 .param ramp=30m
 .param clocks=150
 .param tramp={clocks*period}
-.param tstart={20*period}
+.param tstart={40*period}
 .csparam tstart={tstart}
 .csparam tend={tstart+tramp}
 .csparam half={0.5*vdd}
@@ -31,12 +31,14 @@ rp2ab p2abs p2ab 100
 vrst rsts 0 pwl(0 {vdd} {2*period} {vdd} {2*period+2n} 0)
 rrst rsts rst 1k
 
-* ota1 in open loop, inputs set by a slow servo that nulls the output
+* ota1 with a servo that nulls its output; the resistor across the outputs keeps the ota out of
+* saturation while the servo pulls in, and carries no current at the null
 ib1 ib1 0 10u
 xota vdd 0 sp sn op on p1 p1b p2 p2b vcm ib1 ota1
 cop op 0 1.5p
 con on 0 1.5p
-gservo ctl 0 op on 2.5e-7
+rload op on 20k
+gservo ctl 0 op on 1e-4
 cservo ctl 0 1n
 bsp sps 0 v=v(vcmi)+v(ctl)/2
 bsn sns 0 v=v(vcmi)-v(ctl)/2
@@ -58,16 +60,20 @@ xcmp vdd 0 wp wn p2a p2ab rst ibc bit bitb comparator
 save v(sp) v(sn) v(op) v(on) v(wp) v(wn) v(bit) v(ctl)
 tran 1n $&tend 0 2n
 meas tran ota_in find v(ctl) at=$&tstart
-meas tran ota_out find v(op,on) at=$&tstart
+let odiff = v(op)-v(on)
+let wdiff = v(wp)-v(wn)
+meas tran ota_out find odiff at=$&tstart
 meas tran bit_low find v(bit) at=$&tstart
 meas tran tflip when v(bit)=$&half rise=1 from=$&tstart
-meas tran trip find v(wp,wn) at=tflip
+meas tran trip find wdiff at=tflip
 let ota1_mv = 1000*ota_in
 let comparator_mv = 1000*trip
 let ota_out_mv = 1000*ota_out
 echo "ota_out_mv = $&ota_out_mv"
-if abs(ota_out_mv) < 1 and bit_low < $&half
+if abs(ota_out_mv) lt 1
   echo "ota1_mv = $&ota1_mv"
+end
+if bit_low lt $&half
   echo "comparator_mv = $&comparator_mv"
 end
 .endc

@@ -44,8 +44,8 @@ itbp 0 gbp dc 0 ac 0
 itbn 0 gbn dc 0 ac 0
 
 * dc holds: inductors fix the level exactly, where a 1T resistor would leave these
-* high-gain nodes to the solver's current tolerance; they are raised to 1e12 H, above
-* 1T from 0.16 Hz up, once the transient is done
+* high-gain nodes to the solver's current tolerance. They are raised to 1e12 H, which
+* is above 1T from 0.16 Hz up, once the transient is done.
 lsap sap hsap 1e6
 lsan san hsan 1e6
 lsbp sbp hsbp 1e6
@@ -76,22 +76,22 @@ xciap outna sap sky130_fd_pr__cap_mim_m3_1 w=38.54 l=38.54
 xcian outpa san sky130_fd_pr__cap_mim_m3_1 w=38.54 l=38.54
 xcsap sap 0 sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 xcsan san 0 sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-cpap sap 0 300f
-cpan san 0 300f
+cpap sap 0 300f ; summing node parasitic estimate
+cpan san 0 300f ; summing node parasitic estimate
 xc1ap outpa 0 sky130_fd_pr__cap_mim_m3_1 w=9.81 l=9.81
 xc1an outna 0 sky130_fd_pr__cap_mim_m3_1 w=9.81 l=9.81
-cwap outpa 0 95f
-cwan outna 0 95f
+cwap outpa 0 95f ; wire load estimate, 50 fF wiring and 45 fF bottom plate
+cwan outna 0 95f ; wire load estimate
 
 * p2 network: ci1 crosswise, parasitic only on the summing node, int2 cs2 on the output
 xcibp outnb sbp sky130_fd_pr__cap_mim_m3_1 w=38.54 l=38.54
 xcibn outpb sbn sky130_fd_pr__cap_mim_m3_1 w=38.54 l=38.54
-cpbp sbp 0 300f
-cpbn sbn 0 300f
+cpbp sbp 0 300f ; summing node parasitic estimate
+cpbn sbn 0 300f ; summing node parasitic estimate
 xcs2bp outpb 0 sky130_fd_pr__cap_mim_m3_1 w=6.14 l=6.14
 xcs2bn outnb 0 sky130_fd_pr__cap_mim_m3_1 w=6.14 l=6.14
-cwbp outpb 0 95f
-cwbn outnb 0 95f
+cwbp outpb 0 95f ; wire load estimate, 50 fF wiring and 45 fF bottom plate
+cwbn outnb 0 95f ; wire load estimate
 
 .control
 save v(outpa) v(outna) v(outpb) v(outnb) v(gap) v(gan) v(sap) v(san) v(sbp) v(sbn) v(vcma) v(vcmb) v(vdd)
@@ -142,8 +142,8 @@ let step = 0
 while step lt 34
   let mida = (loa + hia)/2
   let midb = (lob + hib)/2
-  alter vcta dc = $&mida
-  alter vctb dc = $&midb
+  alter vcta dc = mida
+  alter vctb dc = midb
   op
   if (v(outpa) + v(outna))/2 gt tga
     let loa = mida
@@ -159,10 +159,10 @@ while step lt 34
   let step = step + 1
 end
 
-* settle the clocked cmfb for 60 clocks; gear, because trapezoidal integration
-* stalls on the hold inductors at the fast corner
+* settle the clocked cmfb for 60 clocks
+* gear and a 0.5 ns step, because trapezoidal integration stalls on the hold inductors
 option method=gear
-tran 0.5n 23.4375u 0 1n
+tran 0.5n 23.4375u 0 0.5n
 let settled = time[length(time) - 1] gt 23.43e-6
 if settled
   meas tran ocpa find v(outpa) at=23.2285u
@@ -201,15 +201,13 @@ alter lsbn = 1e12
 alter lcta = 1e12
 alter lctb = 1e12
 
-* control hold that reproduces the settled output common mode; the output is a 10 Mohm
-* node, so the default reltol would leave its level to about 10 mV
-option reltol=1e-6
+* control hold that reproduces the settled output common mode
 let step = 0
 while step lt 34
   let mida = (loa + hia)/2
   let midb = (lob + hib)/2
-  alter vcta dc = $&mida
-  alter vctb dc = $&midb
+  alter vcta dc = mida
+  alter vctb dc = midb
   op
   if (v(outpa) + v(outna))/2 gt tga
     let loa = mida

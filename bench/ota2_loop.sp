@@ -44,8 +44,8 @@ itbp 0 gbp dc 0 ac 0
 itbn 0 gbn dc 0 ac 0
 
 * dc holds: inductors fix the level exactly, where a 1T resistor would leave these
-* high-gain nodes to the solver's current tolerance; they are raised to 1e12 H, above
-* 1T from 0.16 Hz up, once the transient is done
+* high-gain nodes to the solver's current tolerance. They are raised to 1e12 H, which
+* is above 1T from 0.16 Hz up, once the transient is done.
 lsap sap hsap 1e6
 lsan san hsan 1e6
 lsbp sbp hsbp 1e6
@@ -76,22 +76,22 @@ xciap outna sap sky130_fd_pr__cap_mim_m3_1 w=9.81 l=9.81
 xcian outpa san sky130_fd_pr__cap_mim_m3_1 w=9.81 l=9.81
 xcsap sap 0 sky130_fd_pr__cap_mim_m3_1 w=6.14 l=6.14
 xcsan san 0 sky130_fd_pr__cap_mim_m3_1 w=6.14 l=6.14
-cpap sap 0 60f
-cpan san 0 60f
+cpap sap 0 60f ; summing node parasitic estimate
+cpan san 0 60f ; summing node parasitic estimate
 xc2ap outpa 0 sky130_fd_pr__cap_mim_m3_1 w=10.99 l=10.99
 xc2an outna 0 sky130_fd_pr__cap_mim_m3_1 w=10.99 l=10.99
-cwap outpa 0 35f
-cwan outna 0 35f
+cwap outpa 0 35f ; wire load estimate, 30 fF wiring and 5 fF bottom plate
+cwan outna 0 35f ; wire load estimate
 
 * p2 network: ci2 crosswise, parasitic only on the summing node, resonator cg on the output
 xcibp outnb sbp sky130_fd_pr__cap_mim_m3_1 w=9.81 l=9.81
 xcibn outpb sbn sky130_fd_pr__cap_mim_m3_1 w=9.81 l=9.81
-cpbp sbp 0 60f
-cpbn sbn 0 60f
+cpbp sbp 0 60f ; summing node parasitic estimate
+cpbn sbn 0 60f ; summing node parasitic estimate
 xcgbp outpb 0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xcgbn outnb 0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-cwbp outpb 0 30f
-cwbn outnb 0 30f
+cwbp outpb 0 30f ; wire load estimate
+cwbn outnb 0 30f ; wire load estimate
 
 .control
 save v(outpa) v(outna) v(outpb) v(outnb) v(gap) v(gan) v(sap) v(san) v(sbp) v(sbn) v(vcma) v(vcmb) v(vdd)
@@ -141,8 +141,8 @@ let step = 0
 while step lt 34
   let mida = (loa + hia)/2
   let midb = (lob + hib)/2
-  alter vcta dc = $&mida
-  alter vctb dc = $&midb
+  alter vcta dc = mida
+  alter vctb dc = midb
   op
   if (v(outpa) + v(outna))/2 gt tga
     let loa = mida
@@ -158,10 +158,10 @@ while step lt 34
   let step = step + 1
 end
 
-* settle the clocked cmfb for 60 clocks; gear, because trapezoidal integration
-* stalls on the hold inductors at the fast corner
+* settle the clocked cmfb for 60 clocks
+* gear and a 0.5 ns step, because trapezoidal integration stalls on the hold inductors
 option method=gear
-tran 0.5n 23.4375u 0 1n
+tran 0.5n 23.4375u 0 0.5n
 let settled = time[length(time) - 1] gt 23.43e-6
 if settled
   meas tran ocpa find v(outpa) at=23.2285u
@@ -200,15 +200,13 @@ alter lsbn = 1e12
 alter lcta = 1e12
 alter lctb = 1e12
 
-* control hold that reproduces the settled output common mode; the output is a 10 Mohm
-* node, so the default reltol would leave its level to about 10 mV
-option reltol=1e-6
+* control hold that reproduces the settled output common mode
 let step = 0
 while step lt 34
   let mida = (loa + hia)/2
   let midb = (lob + hib)/2
-  alter vcta dc = $&mida
-  alter vctb dc = $&midb
+  alter vcta dc = mida
+  alter vctb dc = midb
   op
   if (v(outpa) + v(outna))/2 gt tga
     let loa = mida

@@ -44,8 +44,8 @@ itbp 0 gbp dc 0 ac 0
 itbn 0 gbn dc 0 ac 0
 
 * dc holds: inductors fix the level exactly, where a 1T resistor would leave these
-* high-gain nodes to the solver's current tolerance; they are raised to 1e12 H, above
-* 1T from 0.16 Hz up, once the transient is done
+* high-gain nodes to the solver's current tolerance. They are raised to 1e12 H, which
+* is above 1T from 0.16 Hz up, once the transient is done.
 lsap sap hsap 1e6
 lsan san hsan 1e6
 lsbp sbp hsbp 1e6
@@ -74,10 +74,10 @@ vfbn hfbn 0 dc {vdd/2} ac 0
 * p1 network: ch crosswise, parasitic on the summing node, comparator input on the output
 xchap outna sap sky130_fd_pr__cap_mim_m3_1 w=6.88 l=6.88
 xchan outpa san sky130_fd_pr__cap_mim_m3_1 w=6.88 l=6.88
-cpap sap 0 40f
-cpan san 0 40f
-cwap outpa 0 40f
-cwan outna 0 40f
+cpap sap 0 40f ; summing node parasitic estimate
+cpan san 0 40f ; summing node parasitic estimate
+cwap outpa 0 40f ; comparator input 10 fF and 30 fF wiring, estimate
+cwan outna 0 40f ; comparator input and wiring, estimate
 
 * p2 network: cu, c1 and c2 crosswise, parasitic on the summing node, ch and comparator on the output
 xcubp outnb sbp sky130_fd_pr__cap_mim_m3_1 w=4.78 l=4.78
@@ -86,12 +86,12 @@ xc1bp outnb sbp sky130_fd_pr__cap_mim_m3_1 w=9.81 l=9.81
 xc1bn outpb sbn sky130_fd_pr__cap_mim_m3_1 w=9.81 l=9.81
 xc2bp outnb sbp sky130_fd_pr__cap_mim_m3_1 w=10.99 l=10.99
 xc2bn outpb sbn sky130_fd_pr__cap_mim_m3_1 w=10.99 l=10.99
-cpbp sbp 0 40f
-cpbn sbn 0 40f
+cpbp sbp 0 40f ; summing node parasitic estimate
+cpbn sbn 0 40f ; summing node parasitic estimate
 xchbp outpb 0 sky130_fd_pr__cap_mim_m3_1 w=6.88 l=6.88
 xchbn outnb 0 sky130_fd_pr__cap_mim_m3_1 w=6.88 l=6.88
-cwbp outpb 0 40f
-cwbn outnb 0 40f
+cwbp outpb 0 40f ; comparator input 10 fF and 30 fF wiring, estimate
+cwbn outnb 0 40f ; comparator input and wiring, estimate
 
 .control
 save v(outpa) v(outna) v(outpb) v(outnb) v(gap) v(gan) v(sap) v(san) v(sbp) v(sbn) v(vcma) v(vcmb) v(vdd)
@@ -141,8 +141,8 @@ let step = 0
 while step lt 34
   let mida = (loa + hia)/2
   let midb = (lob + hib)/2
-  alter vcta dc = $&mida
-  alter vctb dc = $&midb
+  alter vcta dc = mida
+  alter vctb dc = midb
   op
   if (v(outpa) + v(outna))/2 gt tga
     let loa = mida
@@ -158,10 +158,10 @@ while step lt 34
   let step = step + 1
 end
 
-* settle the clocked cmfb for 60 clocks; gear, because trapezoidal integration
-* stalls on the hold inductors at the fast corner
+* settle the clocked cmfb for 60 clocks
+* gear and a 0.5 ns step, because trapezoidal integration stalls on the hold inductors
 option method=gear
-tran 0.5n 23.4375u 0 1n
+tran 0.5n 23.4375u 0 0.5n
 let settled = time[length(time) - 1] gt 23.43e-6
 if settled
   meas tran ocpa find v(outpa) at=23.2285u
@@ -200,15 +200,13 @@ alter lsbn = 1e12
 alter lcta = 1e12
 alter lctb = 1e12
 
-* control hold that reproduces the settled output common mode; the output is a 10 Mohm
-* node, so the default reltol would leave its level to about 10 mV
-option reltol=1e-6
+* control hold that reproduces the settled output common mode
 let step = 0
 while step lt 34
   let mida = (loa + hia)/2
   let midb = (lob + hib)/2
-  alter vcta dc = $&mida
-  alter vctb dc = $&midb
+  alter vcta dc = mida
+  alter vctb dc = midb
   op
   if (v(outpa) + v(outna))/2 gt tga
     let loa = mida

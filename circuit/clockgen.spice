@@ -6,6 +6,7 @@ xclkp clkn vss vss vdd vdd clkp sky130_fd_sc_hd__inv_2
 xtie vss vss vdd vdd high low sky130_fd_sc_hd__conb_1
 
 * phase 1 core
+* five delay cells put p1a's fall 1.4 ns ahead of p1's at the fast corner
 xearly1 clkn p2done vss vss vdd vdd early1 sky130_fd_sc_hd__nor2_1
 xadvance1_1 early1 vss vss vdd vdd advance1_1 sky130_fd_sc_hd__dlygate4sd3_1
 xadvance1_2 advance1_1 vss vss vdd vdd advance1_2 sky130_fd_sc_hd__dlygate4sd3_1
@@ -16,18 +17,18 @@ xearly1n early1 vss vss vdd vdd early1n sky130_fd_sc_hd__inv_1
 xlate1n late1 vss vss vdd vdd late1n sky130_fd_sc_hd__inv_1
 
 * p1 and p1a with complements
-* the true and complement paths each pass one gate and one driver, so their edges stay aligned
+* true and complement each pass one gate and one driver to keep their edges aligned, and nor2_2 matches its rise to the nand2 fall
 xp1n early1 late1 vss vss vdd vdd p1n sky130_fd_sc_hd__nor2_2
 xp1bn early1n late1n vss vss vdd vdd p1bn sky130_fd_sc_hd__nand2_1
 xp1an early1 low vss vss vdd vdd p1an sky130_fd_sc_hd__nor2_2
 xp1abn early1n high vss vss vdd vdd p1abn sky130_fd_sc_hd__nand2_1
-xp1 p1n vss vss vdd vdd p1 sky130_fd_sc_hd__clkinv_4
+xp1 p1n vss vss vdd vdd p1 sky130_fd_sc_hd__clkinv_4 $ balanced edges into 200 fF
 xp1b p1bn vss vss vdd vdd p1b sky130_fd_sc_hd__clkinv_4
 xp1a p1an vss vss vdd vdd p1a sky130_fd_sc_hd__clkinv_4
 xp1ab p1abn vss vss vdd vdd p1ab sky130_fd_sc_hd__clkinv_4
 
 * non-overlap delay from p1
-* sensed at the driven p1 line, so the gap includes its own load-dependent fall
+* taken from the driven p1 line, so the gap includes its loaded fall, and eight cells give 2.7 ns at the fast corner
 xgap1_1 p1 vss vss vdd vdd gap1_1 sky130_fd_sc_hd__dlygate4sd3_1
 xgap1_2 gap1_1 vss vss vdd vdd gap1_2 sky130_fd_sc_hd__dlygate4sd3_1
 xgap1_3 gap1_2 vss vss vdd vdd gap1_3 sky130_fd_sc_hd__dlygate4sd3_1
@@ -68,11 +69,11 @@ xgap2_7 gap2_6 vss vss vdd vdd gap2_7 sky130_fd_sc_hd__dlygate4sd3_1
 xp2done gap2_7 vss vss vdd vdd p2done sky130_fd_sc_hd__dlygate4sd3_1
 
 * dac drives
-* both bit and bitb are decoded, so refp and refn stay apart while the sr latch changes
+* both bit and bitb are decoded to keep refp and refn apart while the sr latch changes
 xbitn bit vss vss vdd vdd bitn sky130_fd_sc_hd__inv_1
 xbitbn bitb vss vss vdd vdd bitbn sky130_fd_sc_hd__inv_1
 xdacpn p1bn bit bitbn vss vss vdd vdd dacpn sky130_fd_sc_hd__nand3_1
-xdacpbn p1n bitn bitb vss vss vdd vdd dacpbn sky130_fd_sc_hd__nor3_2
+xdacpbn p1n bitn bitb vss vss vdd vdd dacpbn sky130_fd_sc_hd__nor3_2 $ double width for the three-high pull-up
 xdacnn p1bn bitb bitn vss vss vdd vdd dacnn sky130_fd_sc_hd__nand3_1
 xdacnbn p1n bitbn bit vss vss vdd vdd dacnbn sky130_fd_sc_hd__nor3_2
 xdacp dacpn vss vss vdd vdd dacp sky130_fd_sc_hd__clkinv_4

@@ -30,10 +30,10 @@ xsp fp ctrl vss vss sky130_fd_pr__nfet_01v8 w=45 l=3 ad=13.05 as=13.05 pd=90.58 
 xsn fn ctrl vss vss sky130_fd_pr__nfet_01v8 w=45 l=3 ad=13.05 as=13.05 pd=90.58 ps=90.58 ; 26 uA, long for gain, gate on the cmfb node
 
 * common-mode feedback, refreshed in p1
-xcsp outp ctrl sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 ; sense
-xcsn outn ctrl sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 ; sense
-xcrp rtp rbp sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 ; refresh, equal to sense
-xcrn rtn rbn sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 ; refresh, equal to sense
+xcsp outp ctrl sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 ; sense
+xcsn outn ctrl sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 ; sense
+xcrp rtp rbp sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 ; refresh, equal to sense
+xcrn rtn rbn sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 ; refresh, equal to sense
 xrvpn rtp p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; vcm is mid-rail, so a gate pair
 xrvpp rtp p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; vcm is mid-rail, so a gate pair
 xrbp rbp p1 vbn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; vbn is low, nmos alone

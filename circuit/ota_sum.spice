@@ -15,13 +15,13 @@ xbpn rs3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=
 xbpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.8 l=3 ad=0.522 as=0.522 pd=4.18 ps=4.18 ; wide diode, low overdrive for the top sources
 
 * input pair
-xtail tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3.4 uA
+xtail tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3.6 uA
 xinp fn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=14 l=0.8 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; lvt for the 0.36 V input level, bulk on tail
 xinn fp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=14 l=0.8 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; lvt for the 0.36 V input level, bulk on tail
 
 * folded cascode
-xtp sp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 1.8 uA at low overdrive for swing
-xtn sn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 1.8 uA at low overdrive for swing
+xtp sp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 2.1 uA at low overdrive for swing
+xtn sn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 2.1 uA at low overdrive for swing
 xcpp outp vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; lvt cascode, conducts near mid-rail
 xcpn outn vcp sn vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; lvt cascode, conducts near mid-rail
 xcnp outp vcn fp vss sky130_fd_pr__nfet_01v8 w=1.7 l=1 ad=0.493 as=0.493 pd=3.98 ps=3.98 ; l=1 for gain, folding pole kept high
