@@ -11,3 +11,25 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 - With the pcasc diode at w=1 l=8, pcasc fell to 0.27 V at the fast corner and 1.66 V and its sink approached triode, so that branch moved 2.7 %. The diode is now w=2 l=4.
 - A single w=16 output device for ib_ota1 gave 5.5 % more current than the w=4 reference device, because it falls in another model bin. ib_ota1 now uses four separate w=4 units.
 - Moving the core towards weak inversion (units w=16 l=4) widened the spread at the slow corner from 0.65 to 0.59 of the typical current, so the core stays in moderate inversion.
+
+## OTAs
+
+- The first ota1 gave 53 dB. The sinks sat near triode at 0.17 V, and short cascodes and input devices gave little output resistance. vcn was raised, the sinks went to l=3, the cascodes to l=1 and the pair to l=0.8.
+- With the top sources mirrored straight from the ibias diode at about 0.2 V overdrive, a swing of +0.46 V at the slow corner pushed the PMOS cascode into triode and the gain fell by 20 dB. The top sources now have their own wide, low-overdrive vbp diode, and vcp was retuned.
+- Charge injected by the control-node switches ended on the sense capacitors and moved the output common mode by 32 mV with 10 fF sense capacitors in ota2 and by 23 mV at the fast corner with 42 fF. The sense and refresh capacitors were enlarged and a dummy NMOS on p2b takes back the switches' charge.
+- Narrow PMOS mirror branches carried 3.2 uA instead of 2.5 uA, so the control node sat 40 to 55 mV from vbn. The replica sinks are sized from the simulated current densities.
+- In the loop benches about 1.3 pA of junction leakage from the off control-node switches pulled a node held through 1 Tohm 0.45 V low and railed the outputs. The holds are inductors, exact at DC and open in the AC runs.
+- In ngspice control lines `>` and `<` are redirections, so a guard written `a > b` was always true. The benches use `gt`, `lt` and `le`.
+- `$&vector` inside `alter` rounds to six digits, which moved a held control node in 1 uV steps, or 8.5 mV at the output. The vector itself is passed to `alter`.
+
+## Comparator and clock generator
+
+- The non-overlap gap was 1.09 ns and the advance 0.57 ns at the fast corner, because a dlygate4sd3_1 gives only about 0.26 ns there. The chains were lengthened.
+- The complements lagged their phases by 0.29 ns at typical and 0.67 ns at the slow corner, because inv_4 rises about half as fast as it falls and the DAC complements came through a weak nor3_1. The drivers are clkinv_4 and the gates nor3_2 and nor2_2.
+- The comparator decided wrongly at +1 mV at typical. The NAND SR latch sat directly on the StrongARM outputs, and the input capacitance of a NAND depends on the state that the latch holds, which outweighed the 4 mV from the preamplifier. Equal buf_1 buffers now isolate both outputs.
+- Released about 1 ns after the falling clock edge, a reset gating the latch tail let the latch decide in the non-overlap gap and flip bit while p1 was still high, which would pulse a DAC drive. A hold latch (a21oi_1 and inv_1) releases the local reset only while p2ab is low.
+
+## Noise and offset benches
+
+- In the static integrating state a 1 Tohm hold could not keep the summing nodes near vcmi against the switches' junction leakage at 85 C (the node fell to 0.05 V), and the off top-plate switches then carried a DC current whose noise the static .noise integrated on ci1 without the clock's reset. A slow servo now holds the summing nodes at vcmi. It acts below 1 uHz and leaves the 1 Hz to 20 kHz band alone.
+- The first offset servo for ota1 slewed at about 250 V/s with the OTA saturated and could not null the output within the run under mismatch. A 20 kohm resistor across the outputs now keeps the OTA linear, and it carries no current at the null.
