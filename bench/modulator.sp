@@ -2,7 +2,7 @@ lodsig modulator, dc input, reset then 192 clocks
 .param period=390.625n
 .param level={dc_level}
 .param tfirst={4*period}
-.param tstop={195.5*period}
+.param tstop={195.2*period}
 .csparam period={period}
 .csparam tfirst={tfirst}
 .csparam tstop={tstop}
@@ -28,10 +28,12 @@ rrefn refns refn 10
 xdut vdd 0 clk reset inp inn refp refn dout lodsig
 cdout dout 0 10f
 
-.options method=gear
+* gear with a 1 ns step: trapezoidal steps left the latch's floating tail node above vdd and
+* flipped decisions, and 2 ns steps let the dout flop lose its state for one clock
+.options method=gear klu reltol=1e-3
 .control
 save v(dout) v(vdd) i(vsup)
-tran $&period $&tstop $&tfirst
+tran $&period $&tstop $&tfirst 1n
 let psup = -v(vdd)*i(vsup)
 meas tran pavg avg psup from=$&tfirst to=$&tstop
 let power = pavg*1e6

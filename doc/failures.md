@@ -33,3 +33,10 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 - In the static integrating state a 1 Tohm hold could not keep the summing nodes near vcmi against the switches' junction leakage at 85 C (the node fell to 0.05 V), and the off top-plate switches then carried a DC current whose noise the static .noise integrated on ci1 without the clock's reset. A slow servo now holds the summing nodes at vcmi. It acts below 1 uHz and leaves the 1 Hz to 20 kHz band alone.
 - The first offset servo for ota1 slewed at about 250 V/s with the OTA saturated and could not null the output within the run under mismatch. A 20 kohm resistor across the outputs now keeps the OTA linear, and it carries no current at the null.
+
+## Modulator bench
+
+- The first transient of the whole modulator took about 17 CPU minutes for 196 clocks. The clock generator alone was 534 transistors, mostly 26 dlygate4sd3_1 delay cells and 12 clkinv_4 drivers. Its non-overlap and advance delays are now an inverter charging a MIM load, and its drivers clkinv_2, which leaves 240 transistors with a gap of 3.3 ns and an advance of 1.7 ns at the fast corner.
+- Without a maximum step, ngspice took steps of hundreds of nanoseconds between clock edges and the bitstream changed with the length of the run. The deck now limits the step to 1 ns.
+- With trapezoidal integration the StrongARM's tail node, which floats while the latch resets, was left at 3.0 V after the reset edge. At the next evaluation the input devices first conducted backwards, and the comparator decided wrongly for inputs of -0.09 to -0.28 V. Gear integration keeps that node at 1.5 V or below and every decision was right.
+- With gear and a 2 ns maximum step the dout flop fell to the new bit and returned to the old one 6 ns later in one clock of 192, which moved the sinc2 mean by 2.1 % of full scale. With a 1 ns step dout follows the comparator in every clock.
