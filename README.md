@@ -20,7 +20,38 @@ The coefficients are a1 = 1/2 (Cs1/Ci1 = 1.5 pF/3 pF), a2 = 2/5 (80 fF/200 fF), 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet) and was printed by `signoff` benches run on this tree on 2026-12-19, each bench by `signoff sim signoff/lodsig.toml BENCH --corner CORNER` at every corner the row names, with the same decks that `make test` runs. The worst corner is given where a row holds at several. Model, agreement, decimator and flow rows have no bench yet.
+
+| Row | Limit | Figure | Where | Bench | Status |
+|---|---|---|---|---|---|
+| DC error, typical (sinc2 mean of the last 128 of 192 bits) | at most 1 %FS | 0.048 %FS (-0.5), 0.000 %FS (+0.4) | tt | modulator | met |
+| DC error, every corner | at most 2 %FS | 1.73 %FS | slow, +0.4 | modulator | met |
+| Power without the bench reference and clock | at most 400 uW | 243.9 uW | tt | modulator | met |
+| ota1 DC gain into its integrating load | at least 60 dB | 69.86 dB | fast | ota1_loop | met |
+| ota1 unity-gain bandwidth into that load | at least 8 MHz | 23.06 MHz | tt | ota1_loop | met |
+| ota1 phase margin into that load | at least 55 deg | 86.7 deg | slow | ota1_loop | met |
+| ota1 phase margin, hold-phase network | at least 55 deg | 78.1 deg | fast | ota1_loop | met |
+| ota1 common-mode loop phase margin | at least 55 deg | 72.9 deg | slow | ota1_loop | met |
+| ota2 phase margin, lower phase | at least 55 deg | 84.6 deg | fast | ota2_loop | met |
+| ota2 common-mode phase margin | at least 55 deg | 66.2 deg | slow | ota2_loop | met |
+| ota_sum phase margin, lower phase | at least 55 deg | 81.6 deg | slow | sum_loop | met |
+| ota_sum common-mode phase margin | at least 55 deg | 72.7 deg | slow | sum_loop | met |
+| Bias start-up, settling after vdd passes 1.62 V | at most 20 us | 2.17 us | fast, 10 us ramp | startup | met |
+| Bias branches stuck after the ramp | 0 | 0 | every corner and ramp | startup | met |
+| Input-referred noise over 20 kHz, estimate | at most 30 uVrms | 61.1 uVrms | slow, 85 C | noise | unmet, pending |
+| ota1 untrimmed offset, 30 samples | reported | sigma 1.52 mV, 3 sigma -4.2 to +4.9 mV | tt | offset | reported |
+| Comparator untrimmed offset, 30 samples | reported | sigma 4.17 mV, 3 sigma -12.3 to +12.7 mV | tt | offset | reported |
+| Model SNDR at -6 dBFS, worst corner | at least 74 dB | no bench yet | | model | pending |
+| Model against transistors, DC mean | at most 1 %FS | no bench yet | | agreement | pending |
+| Model peak SNDR at -3 dBFS (stretch) | 78 dB | no bench yet | | model | printed only |
+| Decimator bench failures and unknown outputs after reset | 0 | no bench yet | | decimator | pending |
+| Decimator flow: violations and slack at slow and fast | 0 violations, slack at least 0 | no flow yet | | flow | pending |
+
+The noise estimate is dominated by the flicker noise of ota1 (55 uVrms of the 61.1), mostly from its NMOS current sinks, and ota1's white noise factor is 6.5 against the plan's 2.3. The other terms are 14.4 uVrms of sampled kT/C and 21.7 uVrms of sampled OTA thermal noise.
+
+At the slow corner the bias currents are 0.65 of their typical value and at the fast corner 1.56 of it, which is the spread of a constant-gm reference. ota1's tail current and slew rate follow it. The modulator draws 142 uW at the slow corner and 413 uW at the fast corner, where the power row is not held.
+
+One modulator transient (196 clocks, 495 transistors of which 238 are in the clock generator's standard cells, gear integration with a 1 ns maximum step) took 8.7 CPU minutes at the typical corner, one thread each, two runs side by side. That is above the plan's bar of 7 minutes.
 
 ## Set-up
 
