@@ -20,7 +20,7 @@ The coefficients are a1 = 1/2 (Cs1/Ci1 = 1.5 pF/3 pF), a2 = 2/5 (80 fF/200 fF), 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and was printed by `signoff` benches run on this tree on 2026-12-19, each bench by `signoff sim signoff/lodsig.toml BENCH --corner CORNER` at every corner the row names, with the same decks that `make test` runs. The worst corner is given where a row holds at several. Model, agreement, decimator and flow rows have no bench yet.
+Every figure below comes from the schematic (no block is drawn yet) and was printed by `signoff run signoff/lodsig.toml` through `.ci/run` on a clean clone of this tree on 2026-12-19 (verdict SIGNOFF OPEN, 9 minutes on 8 cores). The worst corner is given where a row holds at several. Model, agreement, decimator and flow rows have no bench yet.
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
@@ -96,6 +96,8 @@ The benches are plain ngspice decks in `bench/`, run by `signoff` at the typical
 | noise | int1 in its integrating state and ota1 alone, .noise, plus sampled kT/C | input_uvrms, an estimate |
 | offset | ota1 nulled by a servo and the comparator on a slow ramp, 30 fixed-seed mismatch samples | ota1_mv, comparator_mv |
 | comparator, clocks | Design decks for the comparator and the clock generator | decision delay, non-overlap gap, advance, skew |
+
+Every run's log is under `build/signoff/`. `signoff run` notes that the noise and offset benches reached their first operating point only through ngspice's transient fallback. That point only starts the settling transient of each deck, in which the CMFB and summing nodes have no DC path yet, and every later operating point of the noise bench converged by gmin stepping.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so the input-referred noise is the sum of the sampled kT/C of Cs1, the OTA's thermal noise sampled at the opening of p1a, with its noise factor read from .noise of ota1, and the flicker noise from .noise of int1 in its integrating state from 1 Hz to 20 kHz.
 
