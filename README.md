@@ -49,7 +49,7 @@ Every figure below comes from the schematic (no block is drawn yet) and was prin
 
 The noise estimate is dominated by the flicker noise of ota1 (55 uVrms of the 61.1), mostly from its NMOS current sinks, and ota1's white noise factor is 6.5 against the 2.3 of the noise budget. The other terms are 14.4 uVrms of sampled kT/C and 21.7 uVrms of sampled OTA thermal noise.
 
-At the slow corner the bias currents are 0.65 of their typical value and at the fast corner 1.56 of it, which is the spread of a constant-gm reference. ota1's tail current and slew rate follow it. The modulator draws 142 uW at the slow corner and 413 uW at the fast corner, where the power row is not held.
+Three more figures come from single benches run by `signoff sim signoff/lodsig.toml BENCH --corner CORNER` on the same tree. At the slow corner the bias currents are 0.65 of their typical value and at the fast corner 1.56 of it (startup bench), which is the spread of a constant-gm reference, and ota1's tail current and slew rate follow it. The modulator draws 142 uW at the slow corner and 413 uW at the fast corner (modulator bench), where the power row is not held.
 
 One modulator transient (196 clocks, 495 transistors of which 238 are in the clock generator's standard cells, gear integration with a 1 ns maximum step) took 8.7 CPU minutes at the typical corner, one thread each, two runs side by side. That is above the budget of 7 CPU minutes that the design review set for it.
 
