@@ -91,7 +91,7 @@ The benches are plain ngspice decks in `bench/`, run by `signoff` at the typical
 | Bench | What it runs | Figures |
 |---|---|---|
 | modulator | The whole lodsig, reset for two clocks, then 192 clocks at a DC input | error_pct (sinc2-weighted mean of the last 128 bits against the level), power_uw |
-| ota1_loop, ota2_loop, sum_loop | Each OTA in its p1 and p2 networks, settled in a transient and then held | gain_db, ugb_mhz, pm_deg, hold_pm_deg, cm_pm_deg |
+| ota1_loop, ota2_loop, sum_loop | Each OTA in its p1 and p2 networks, settled in a transient and then held; the shared measurement is bench/loop_measure.ctl | gain_db, ugb_mhz, pm_deg, hold_pm_deg, cm_pm_deg |
 | startup | bias with its loads on supply ramps of 10 us, 100 us and 1 ms | settle_us, stuck_branches |
 | noise | int1 in its integrating state and ota1 alone, .noise, plus sampled kT/C | input_uvrms, an estimate |
 | offset | ota1 nulled by a servo and the comparator on a slow ramp, 30 fixed-seed mismatch samples | ota1_mv, comparator_mv |
