@@ -8,7 +8,7 @@ vcms vcmx 0 {vdd/2}
 rcm vcmx vcm 100
 
 * differential input about vcmi through 1 kohm
-vid vid 0 0
+vid vid 0 pwl(0 -1m 20m 1m)
 vicm icm 0 {0.222*vdd}
 einp inps icm vid 0 0.5
 einn inns icm vid 0 -0.5
@@ -27,12 +27,18 @@ ecm hold3 0 vcm 0 -1
 .control
 save v(vid) v(outp) v(outn) v(vcm)
 
+* a slow ramp in place of a dc sweep, because the simulator's hspice mode takes every dc sweep
+* point from a fresh operating point, which at -40 c fell back to gmin stepping and took five
+* minutes a run; 20 ms leaves the output lag under 0.1 mv
+option method=gear
+tran 20u 20m 0 20u
+linearize v(vid) v(outp) v(outn) v(vcm)
+
 * the range ends on either side where the incremental gain falls to half its value at balance
-dc vid -1m 1m 2u
 if length(v(vid)) eq 1001
   let half = floor(length(v(vid))/2)
   let vo = v(outp) - v(outn)
-  let g = deriv(vo)
+  let g = deriv(vo)/deriv(v(vid))
   let g0 = g[half]
   let lin = g ge g0/2
   let top = vecmax(vo*lin)

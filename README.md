@@ -169,7 +169,7 @@ The benches are plain ngspice decks in `bench/`, run by `signoff` at the typical
 | ota1_loop, ota2_loop, sum_loop | Each OTA in its p1 and p2 networks on its own bias cell, settled in a 12-clock transient and then held; the shared measurement is bench/loop_measure.ctl, which prints no figure if a held level moved over 2 mV in the last four clocks | gain_db, ugb_mhz, pm_deg, hold_pm_deg, cm_pm_deg |
 | int1_step | int1 with the clock generator, bias cell, int2 and adder on its worst step, u = -0.4 V after a +0.8 V decision | settle_pct |
 | int1_weight | The integrator built from int1's parts with 1 mV in series with one ota1 input, against 1 mV at its input | weight |
-| ota1_swing, swing | DC sweep of ota1, and ota2 and ota_sum in capacitive feedback on a slow ramp | output range a side before the incremental gain halves |
+| ota1_swing, swing | ota1 open loop, and ota2 and ota_sum in capacitive feedback, each on a slow input ramp | output range a side before the incremental gain halves |
 | int2_cm | int2, adder, comparator and clock generator from reset | summing-node common mode from vcmi |
 | startup | The bias cell loading the three OTAs and the comparator on supply ramps of 10 us, 100 us and 1 ms | settle_us, stuck_branches over 28 branches |
 | noise | ota1 on the bias cell, .noise, plus sampled kT/C and OTA thermal noise | input_uvrms, an estimate |

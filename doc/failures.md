@@ -30,6 +30,7 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 - With the bias cell, one offset sample latched with the servo at -10.5 V while the cell started. The servo input is clamped to ±50 mV.
 - With the step limit of the loop benches' transient raised from 0.5 ns to 1 ns, ota2_loop stopped on a too small timestep at the bias cell's start node at ff, 1.98 V and -40 C. At 2 ns one of 27 runs stopped at iba, and with trtol = 1 at 2 to 20 ns runs stopped at the start node or at ncore. Steps of 1 ns and more also scattered the held levels by 0.1 to 0.7 mV from clock to clock. The step stays at 0.5 ns, and the transient was shortened to 12 clocks instead, after which the held levels move less than 1.1 mV over the last four clocks at every corner.
 - A first bisection cut to 20 halvings started the transient with the output common mode 2 mV from vcm, which moved the settled summing-node levels by 1 mV. Both control holds are now found with the outputs forced through 1 ohm, by secant steps on the common-mode current, which bring the output common mode within 0.01 mV of its target in five operating points.
+- The ota1_swing bench swept the differential input over 1001 points with a DC sweep. Under the simulator's HSPICE compatibility mode, which the sign-off runs use, ngspice solved each sweep point as a fresh operating point (each one logged its own gmin stepping), while without that mode the same sweep went from point to point in 1.5 s. At -40 C every point fell back to gmin stepping, so one run took 5.5 minutes (404 and 602 s of wall time in the clean-clone CI run on 3cb7bdd). The bench now ramps the input over 20 ms in a transient with 1001 points and takes the gain as the ratio of the two time derivatives. It runs in about 2 s, and every figure at the two slow temperatures and the six crossed corners is within 0.06 mV and 0.001 dB of the swept one (`signoff sim` of the schematic).
 
 ## Integrators and adder
 
