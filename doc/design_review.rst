@@ -29,7 +29,7 @@ The plan was reviewed before design work by reviewers who had taken no part in i
      - For u = -0.4 V and a +0.8 V decision the feed-through first drives the INT1 output 0.4 V the wrong way, so it travels 0.7 V a side. Settling to 0.1 % took 192 to 210 ns at the slow corner against 190 ns available.
      - medium
      - Tail of 30 uA for 19 V/us, loop crossover of at least 11 MHz at the slow corner, switch resistance under 5 kohm in p1.
-     - int1_step bench on exactly that step, with the bias cell, clock generator, int2 and the adder as load (project row int1_settling at every corner in CI, and at the crossed corners with `make crossed`)
+     - int1_step bench on exactly that step, with the bias cell, clock generator, int2 and the adder as load (project row int1_settling at every corner and at the crossed corners)
    * - 4
      - The plan took 70 dB as the limit of the loop. That holds only for NTF = (1 - z^-1)². A resonator g = 2.0e-3 moves the zeros to 11.5 kHz and gives 73.4 to 74.1 dB at -6 dBFS over five tones.
      - medium
