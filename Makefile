@@ -35,7 +35,7 @@ pending:
 test: unit signoff pending
 
 crossed:
-	$(SIGNOFF) sim sweeps/crossed.toml modulator comparator clocks --out $(SWEEPS)/crossed
+	$(SIGNOFF) sim sweeps/crossed.toml int1_step int2_cm modulator comparator clocks --out $(SWEEPS)/crossed
 	$(SIGNOFF) sim sweeps/range.toml modulator --corner slow,ss_1v62_85c --at dc_level=-0.75,0.75 --out $(SWEEPS)/max_input
 	$(SIGNOFF) sim sweeps/range.toml modulator_tone --corner slow,ss_1v62_85c --at tone_amplitude=0.5 --at tone_frequency=17e3 --out $(SWEEPS)/tone
 
