@@ -29,7 +29,7 @@ The plan was reviewed before design work by reviewers who had taken no part in i
      - For u = -0.4 V and a +0.8 V decision the feed-through first drives the INT1 output 0.4 V the wrong way, so it travels 0.7 V a side. Settling to 0.1 % took 192 to 210 ns at the slow corner against 190 ns available.
      - medium
      - Tail of 30 uA for 19 V/us, loop crossover of at least 11 MHz at the slow corner, switch resistance under 5 kohm in p1.
-     - int1_step bench on exactly that step, with the bias cell, clock generator, int2 and the adder as load (project row int1_settling at every corner and at the crossed corners)
+     - int1_step bench on exactly that step, with the bias cell, clock generator, int2 and the adder as load (project row int1_settling at every corner, at its worst crossed corner in CI and at every crossed corner with `make crossed`)
    * - 4
      - The plan took 70 dB as the limit of the loop. That holds only for NTF = (1 - z^-1)². A resonator g = 2.0e-3 moves the zeros to 11.5 kHz and gives 73.4 to 74.1 dB at -6 dBFS over five tones.
      - medium
@@ -138,7 +138,7 @@ The first transistor cut was read as a designer would read it, its benches were 
    * - 22
      - CI had no time margin. On a quiet machine a clean-clone CI passed in 29 minutes with each modulator transient near 28 CPU minutes, and on a loaded machine every transient timed out.
      - high
-     - The modulator transient saves only the vectors its figures need and runs gear at reltol 1e-4 and trtol 7 with a 20 ns step limit, the loosest step control that kept every comparator decision right (trapezoidal integration, reltol 1e-3, trtol 30 and 70 and device bypass were tried and failed, doc/failures.md); row decision_errors guards it. With the hand-written clock generator and SR latch (finding 25), device bypass and leaner short benches a transient costs about 21 CPU minutes in CI, and the clean-clone CI took 31 minutes on 8 cores, so this repair stays open (ci-time in the pending list).
+     - The modulator transient saves only the vectors its figures need and runs gear at reltol 1e-4 and trtol 7 with a 20 ns step limit, the loosest step control that kept every comparator decision right (trapezoidal integration, reltol 1e-3, trtol 30 and 70 and device bypass were tried and failed, doc/failures.md); row decision_errors guards it. With the hand-written clock generator and SR latch (finding 25) and device bypass a transient costs 22 to 24 CPU minutes in CI. The short benches were made leaner, the ota1_swing DC sweep, which the simulator's HSPICE mode solved point by point from a fresh operating point, became a transient ramp, and the crossed int1 and common-mode transients run in CI at their worst crossings only, with every crossing in `make crossed`. The clean-clone CI on commit ee54ce4 took 29 minutes on 8 cores and 91 minutes restricted to two cores.
      - CI wall time and one transient's CPU time, recorded in the README
    * - 23
      - The DC error grew with the supply and the cold: ff at 1.98 V and -40 C read 4.23 and 2.55 %FS, and tt at 1.98 V read 1.106 %FS at +0.4.

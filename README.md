@@ -35,7 +35,7 @@ The maximum stable input is 0.75 of full scale (DC, either sign). There the loop
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet). Unless the row says otherwise it was printed by `signoff run` through `.ci/run` on a clean clone of commit 3cb7bdd, with an empty HOME and the lock beside it, on 2026-12-20. The worst corner is given where a row holds at several. Rows of the project's own are marked so, and every row still short stands in signoff/pending with its figure.
+Every figure below comes from the schematic (no block is drawn yet). Unless the row says otherwise it was printed by `signoff run` through `.ci/run` on a clean clone of commit ee54ce4, with an empty HOME and the lock beside it, on 2026-12-21. The worst corner is given where a row holds at several. Rows of the project's own are marked so, and every row still short stands in signoff/pending with its figure.
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
@@ -63,7 +63,7 @@ Every figure below comes from the schematic (no block is drawn yet). Unless the 
 | Decimator flow: violations and slack at slow and fast | 0 violations, slack at least 0 | no flow yet | | flow | pending |
 | int1 settling on the worst step (project) | at most 0.1 % | 0.0081 % | slow | int1_step | met |
 | Flicker weight of a slow ota1 input error (project) | 0.8 to 1.25 | 1.017 | tt | int1_weight | met |
-| ota1 output range a side (project) | at least 460 mV | 392.8 mV (516.4 mV at -40 C) | slow, 85 C | ota1_swing | unmet, pending |
+| ota1 output range a side (project) | at least 460 mV | 392.7 mV (516.4 mV at -40 C) | slow, 85 C | ota1_swing | unmet, pending |
 | ota2 and ota_sum output range a side (project) | at least 460 mV | 469.6 and 469.0 mV | slow, 85 C | swing | met |
 | INT2 and adder summing-node common mode after reset (project) | at most 20 mV | 0.86 and 13.1 mV | fast | int2_cm | met |
 | Retime errors of dout and decisions against inputs over 20 mV (project) | 0 | 0 and 0 | every corner, both levels | modulator | met |
@@ -71,15 +71,15 @@ Every figure below comes from the schematic (no block is drawn yet). Unless the 
 
 The offset figures come from the binary-search offset bench, which reads the comparator's trip point to 16 uV. The earlier ramp bench read it 0.1 to 1.1 mV high, by `signoff sim` runs of both benches on the same eight samples of the schematic (doc/failures.md). The adder's summing-node common mode at fast rose from 9.8 to 13.1 mV with the hand-written clock generator and the int2_cm bench at the configuration's reltol.
 
-At the six crossed corners of signoff/crossed.toml (same CI run) every OTA gain, bandwidth and phase-margin row, the start-up rows, int1's settling (at most 0.0017 %) and the summing-node common mode (at most 0.97 and 11.1 mV) hold. ota1's output range is short at the two hot corners at 1.62 V (321 mV a side at ff, 393 mV at ss, against 460 mV), and ota2's and ota_sum's by 5 mV at ff, 1.62 V and 85 C. doc/crossed.md holds the crossed figures, with the whole-modulator runs at three crossings (at most 0.05 %FS, no retime or decision error), and doc/mismatch.md the eight-seed mismatch record of the modulator at slow and +0.4 (at most 0.39 %FS, `make mismatch`).
+At the six crossed corners of signoff/crossed.toml (same CI run) every OTA gain, bandwidth and phase-margin row and the start-up rows hold. int1's settling (at most 0.0017 %) and the summing-node common mode (at most 0.97 and 11.1 mV) hold at all six in the CI run on commit 3cb7bdd, and CI now runs them at their worst crossings and where the first cut lost its DC accuracy, while `make crossed` runs all six. ota1's output range is short at the two hot corners at 1.62 V (321 mV a side at ff, 393 mV at ss, against 460 mV), and ota2's and ota_sum's by 5 mV at ff, 1.62 V and 85 C. doc/crossed.md holds the crossed figures, with the whole-modulator runs at three crossings (at most 0.05 %FS, no retime or decision error), and doc/mismatch.md the eight-seed mismatch record of the modulator at slow and +0.4 (at most 0.39 %FS, `make mismatch`).
 
 ## Run time
 
 The modulator bench runs gear integration at reltol 1e-4 with the default trtol of 7, a 20 ns step limit and device bypass. Every looser step control that was tried let a latch flip or made wrong comparator decisions (doc/failures.md, Modulator bench), and the bench counts both (rows decision_errors and retime_errors). Most of its time points fall in the 20 ns after each clock edge, about 500 a clock.
 
-In the clean-clone run of `.ci/run` on commit 3cb7bdd (empty HOME, 8 cores, both configurations side by side, up to 16 ngspice runs at once) each of the six modulator transients took about 21 CPU minutes and 29 to 30 minutes of wall time, and the whole CI took 31 minutes (1858 s), one minute over the 30 that it aims at. signoff/crossed.toml took 17 minutes. On commit 8ad6a42, with the clock generator and SR latch in kit cells, without bypass and with the earlier short benches, the same run failed after 67 minutes.
+In the clean-clone run of `.ci/run` on commit ee54ce4 (empty HOME, 8 cores, both configurations side by side) the whole CI took 29 minutes (1715 s). Each of the six modulator transients took 22 to 24 CPU minutes (1316 to 1446 s) with the other runs going, and together they used 8300 of the 12300 CPU seconds of all ngspice runs, read from the process list every 5 s. signoff/crossed.toml took 11 minutes. The CI run on commit f7cd445, which still ran int1's settling and the summing-node common mode at every crossed corner, took 33 minutes (1955 s).
 
-By the CPU times above the six transients alone need about two CPU hours, and by the CPU times of single runs of the short benches the whole CI needs about four, so CI on a 2-core machine is expected to need about two hours, at or over its 120-minute limit. It was not run there. After the modulator, the costliest benches are int2_cm (about 5 CPU minutes a corner at 9 corners), int1_step (about 3.5) and ota1_swing at the cold corners (up to 6.5), by `signoff sim` runs of the schematic with other runs going and, for ota1_swing, the process list of the CI run. Both stay open in signoff/pending (ci-time).
+The same clone run with `.ci/run` under `taskset -c 0,1`, so that signoff saw two cores and ran two benches a configuration at once, passed in 91 minutes (5467 s), within the 120-minute limit. There each modulator transient took 18 to 22 CPU minutes (1071 to 1339 s). This was measured on the 8-core machine restricted to two cores, not on a 2-core machine.
 
 ## Set-up
 
@@ -93,7 +93,7 @@ Pass the tests (unit tests of the project's measurements, `signoff run` on every
 
     make test
 
-`make bench BENCH=ota1_loop CORNER=slow` runs any other bench at one corner while designing. `make crossed` runs the modulator at the crossed corners, at the maximum stable input and with a -6 dBFS tone, and `make mismatch` runs it at the slow corner for 8 fixed mismatch seeds; both write under build/sweeps/.
+`make bench BENCH=ota1_loop CORNER=slow` runs any other bench at one corner while designing. `make crossed` runs int1's settling and the summing-node common mode at every crossed corner, the comparator and clock generator decks there, and the modulator at three crossings, at the maximum stable input and with a -6 dBFS tone, and `make mismatch` runs it at the slow corner for 8 fixed mismatch seeds; both write under build/sweeps/.
 
 ## Blocks
 

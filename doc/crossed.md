@@ -13,27 +13,32 @@ The locked corners tie the process to the supply and the temperature: slow is ss
 
 ## Short benches
 
-signoff/crossed.toml holds the rows of the short block benches at these corners, and CI runs it. A row still short stands in signoff/pending with its figure. The figures are from the schematic, from `signoff run signoff/crossed.toml` in the clean-clone run of `.ci/run` on the tree of the corner work (verdict SIGNOFF OPEN).
+signoff/crossed.toml holds the rows of the short block benches at these corners, and CI runs it. The OTA loop, start-up and output-range rows run at all six corners. int1's settling and the summing-node common mode of INT2 and the adder need a transient of the clocked blocks with the clock generator, and at all six corners they took 3100 of the 14300 CPU seconds of the clean-clone CI run on commit f7cd445, which took 33 minutes on 8 cores. CI therefore runs int1's settling at tt and 1.98 V, where it is largest, and the common mode at ff, 1.98 V and -40 C and at tt and 1.98 V, where INT2's common mode cost the first cut its DC accuracy, and at ff with the passives high, where the adder's figure is largest. All six corners of these rows run with `make crossed` (rows int1_settling_all, int2_cm_all and adder_cm_all of sweeps/crossed.toml). A row still short stands in signoff/pending with its figure.
 
-| Row | Limit | Worst | Where | Range over the corners | Status |
-|---|---|---|---|---|---|
-| First-integrator OTA DC gain into its integrating load | at least 60 dB | 65.986 dB | ff_1v98_m40c | 65.986 to 67.601 dB | met |
-| First-integrator OTA unity-gain bandwidth into its integrating load | at least 8 MHz | 23.683 MHz | ff_rc_high | 23.683 to 42.426 MHz | met |
-| First-integrator OTA phase margin into its integrating load | at least 55 deg | 80.051 deg | ff_1v98_m40c | 80.051 to 84.27 deg | met |
-| First-integrator OTA phase margin with its hold-phase network | at least 55 deg | 67.274 deg | ff_1v98_m40c | 67.274 to 72.173 deg | met |
-| First-integrator OTA common-mode loop phase margin | at least 55 deg | 81.274 deg | ss_1v62_85c | 81.274 to 85.719 deg | met |
-| Second-integrator OTA phase margin, lower of both phases | at least 55 deg | 77.696 deg | ff_1v98_m40c | 77.696 to 81.566 deg | met |
-| Second-integrator OTA common-mode loop phase margin | at least 55 deg | 61.479 deg | ss_1v62_85c | 61.479 to 66.182 deg | met |
-| Adder OTA phase margin, lower of both phases | at least 55 deg | 77.736 deg | ff_1v62_85c | 77.736 to 78.461 deg | met |
-| Adder OTA common-mode loop phase margin | at least 55 deg | 67.896 deg | ss_rc_low | 67.896 to 71.197 deg | met |
-| Bias settling after vdd passes 1.62 V | at most 20 us | 3.2959 us | ss_1v62_85c ramp=1e-05 | 0 to 3.2959 us | met |
-| Bias branches stuck after the supply ramp | at most 0 | 0 | ss_1v62_85c ramp=1e-05 | 0 to 0 | met |
-| int1 settling error at the end of p1 on the worst step | at most 0.1 % | 0.001717 % | tt_1v98_25c | 0.00044916 to 0.001717 % | met |
-| ota1 output swing a side before the incremental gain halves | at least 460 mV | 320.85 mV | ff_1v62_85c | 320.85 to 640.53 mV | missed, pending |
-| ota2 output range a side before the incremental gain halves | at least 460 mV | 455.18 mV | ff_1v62_85c | 455.18 to 720.41 mV | missed, pending |
-| ota_sum output range a side before the incremental gain halves | at least 460 mV | 456.03 mV | ff_1v62_85c | 456.03 to 719.64 mV | missed, pending |
-| INT2 summing-node common mode from vcmi after reset | at most 20 mV | 1.5587 mV | ff_1v98_m40c | 0.16804 to 1.5587 mV | met |
-| Adder summing-node common mode from vcmi after reset | at most 20 mV | 8.6817 mV | ss_rc_low | 4.7915 to 8.6817 mV | met |
+The figures are from the schematic, printed by `signoff run signoff/crossed.toml` in the clean-clone runs of `.ci/run` named in the last column (verdict SIGNOFF OPEN in both). The circuit is the same in both commits, and the run on 3cb7bdd still held every crossing of the int1 and common-mode rows.
+
+| Row | Limit | Worst | Where | Range over the corners | Status | Run |
+|---|---|---|---|---|---|---|
+| First-integrator OTA DC gain into its integrating load | at least 60 dB | 65.986 dB | ff_1v98_m40c | 65.986 to 67.601 dB | met | CI, ee54ce4 |
+| First-integrator OTA unity-gain bandwidth into its integrating load | at least 8 MHz | 23.683 MHz | ff_rc_high | 23.683 to 42.426 MHz | met | CI, ee54ce4 |
+| First-integrator OTA phase margin into its integrating load | at least 55 deg | 80.051 deg | ff_1v98_m40c | 80.051 to 84.27 deg | met | CI, ee54ce4 |
+| First-integrator OTA phase margin with its hold-phase network | at least 55 deg | 67.274 deg | ff_1v98_m40c | 67.274 to 72.173 deg | met | CI, ee54ce4 |
+| First-integrator OTA common-mode loop phase margin | at least 55 deg | 81.274 deg | ss_1v62_85c | 81.274 to 85.719 deg | met | CI, ee54ce4 |
+| Second-integrator OTA phase margin, lower of both phases | at least 55 deg | 77.696 deg | ff_1v98_m40c | 77.696 to 81.566 deg | met | CI, ee54ce4 |
+| Second-integrator OTA common-mode loop phase margin | at least 55 deg | 61.479 deg | ss_1v62_85c | 61.479 to 66.182 deg | met | CI, ee54ce4 |
+| Adder OTA phase margin, lower of both phases | at least 55 deg | 77.736 deg | ff_1v62_85c | 77.736 to 78.461 deg | met | CI, ee54ce4 |
+| Adder OTA common-mode loop phase margin | at least 55 deg | 67.896 deg | ss_rc_low | 67.896 to 71.197 deg | met | CI, ee54ce4 |
+| Bias settling after vdd passes 1.62 V | at most 20 us | 3.3282 us | tt_1v98_25c ramp=1e-05 | 0 to 3.3282 us | met | CI, ee54ce4 |
+| Bias branches stuck after the supply ramp | at most 0 | 0 | ss_1v62_85c ramp=1e-05 | 0 to 0 | met | CI, ee54ce4 |
+| ota1 output swing a side before the incremental gain halves | at least 460 mV | 320.83 mV | ff_1v62_85c | 320.83 to 640.51 mV | missed, pending | CI, ee54ce4 |
+| ota2 output range a side before the incremental gain halves | at least 460 mV | 455.18 mV | ff_1v62_85c | 455.18 to 720.41 mV | missed, pending | CI, ee54ce4 |
+| ota_sum output range a side before the incremental gain halves | at least 460 mV | 456.03 mV | ff_1v62_85c | 456.03 to 719.64 mV | missed, pending | CI, ee54ce4 |
+| int1 settling error at the end of p1 on the worst step, every crossing | at most 0.1 % | 0.0017337 % | tt_1v98_25c | 0.00039975 to 0.0017337 % | met | CI, 3cb7bdd |
+| INT2 summing-node common mode from vcmi after reset, every crossing | at most 20 mV | 0.97343 mV | ff_1v98_m40c | 0.066687 to 0.97343 mV | met | CI, 3cb7bdd |
+| Adder summing-node common mode from vcmi after reset, every crossing | at most 20 mV | 11.121 mV | ff_rc_high | 4.33 to 11.121 mV | met | CI, 3cb7bdd |
+| int1 settling error at the end of p1 on the worst step, tt_1v98_25c | at most 0.1 % | 0.0017337 % | tt_1v98_25c | 0.0017337 to 0.0017337 % | met | CI, ee54ce4 |
+| INT2 summing-node common mode from vcmi after reset, ff_1v98_m40c, tt_1v98_25c and ff_rc_high | at most 20 mV | 0.97343 mV | ff_1v98_m40c | 0.5565 to 0.97343 mV | met | CI, ee54ce4 |
+| Adder summing-node common mode from vcmi after reset, ff_1v98_m40c, tt_1v98_25c and ff_rc_high | at most 20 mV | 11.121 mV | ff_rc_high | 7.9457 to 11.121 mV | met | CI, ee54ce4 |
 
 ota1's range is short at both hot corners at 1.62 V. There the bias cell gives about the typical current or more, the sinks and top sources need larger saturation voltages, and 1.62 V leaves nothing for them. ota2 and ota_sum miss by 5 mV at ff, 1.62 V and 85 C, where the vcp diode does not follow the fast corner's 1.56 times current. These rows stand in signoff/pending with their figures. At -6 dBFS y1 needs about 0.36 V a side and y2 about 0.25 V, so ota1 at ff, 1.62 V and 85 C cannot carry a full-band -6 dBFS tone linearly, while the settled excursions of the DC runs below stay within its range.
 

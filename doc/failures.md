@@ -75,5 +75,6 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 - The clock generator and the comparator's SR latch were rebuilt from hand-written gates (finding 25 of the design review). With the new clock generator but the kit's cells still in the SR latch, the modulator at slow and +0.4 (`signoff sim` of the schematic) gave one retime error, in clock 38, at reltol 1e-4. With the SR latch hand-written as well the same run gave none, and neither did the runs at fast.
 - On the hand-written circuit, 40-clock copies of the modulator deck at slow and fast (schematic, run by hand outside signoff) still made errors at looser step control. At reltol 1e-3 the StrongARM latch, holding its decision, flipped to the other state within one 1 ns step 15 ns after the clock edge, where p1 rises at the slow corner (a decision against w = -0.155 V). At reltol 3e-4 two dout bits were lost at slow, and at reltol 1e-3 with chgtol 1e-15 one, while chgtol 1e-16 cost more than reltol 1e-4. Reltol 1e-3 with trtol 0.7, which keeps the step control of reltol 1e-4, took as long as reltol 1e-4. abstol 1e-10 or 1e-9 and maxord 3 changed the iteration count by less than 3 %.
 - With the hand-written logic, device bypass no longer slowed the fast corner. The six locked-corner runs with it (`signoff sim` of the schematic) took 4903 CPU seconds in all at slow and tt (four runs side by side) and 2527 at fast (two runs), about 20 CPU minutes a run, all with no retime or decision error, so the modulator decks run with bypass again.
+- With int1's settling and the summing-node common mode at all six crossed corners, the clean-clone CI run on commit f7cd445 took 33 minutes on 8 cores (1955 s). The ngspice runs used 14300 CPU seconds, 8100 of them in the six modulator transients and 3100 in the twelve crossed int1_step and int2_cm transients, read from the process list every 5 s. CI now runs those rows at their worst crossings only, and `make crossed` runs every crossing.
 - ngspice ran a control block that came whole from an included file before the deck's .csparam values existed, so the transient had no step. The modulator decks include bench/modulator_run.ctl and close the block themselves, as the loop benches do.
 
