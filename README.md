@@ -77,7 +77,7 @@ At the six crossed corners of signoff/crossed.toml (same CI run) every OTA gain,
 
 The modulator bench runs gear integration at reltol 1e-4 with the default trtol of 7, a 20 ns step limit and device bypass. Every looser step control that was tried let a latch flip or made wrong comparator decisions (doc/failures.md, Modulator bench), and the bench counts both (rows decision_errors and retime_errors). Most of its time points fall in the 20 ns after each clock edge, about 500 a clock.
 
-In the clean-clone run of `.ci/run` on commit ee54ce4 (empty HOME, 8 cores, both configurations side by side) the whole CI took 29 minutes (1715 s). Each of the six modulator transients took 22 to 24 CPU minutes (1316 to 1446 s) with the other runs going, and together they used 8300 of the 12300 CPU seconds of all ngspice runs, read from the process list every 5 s. signoff/crossed.toml took 11 minutes. The CI run on commit f7cd445, which still ran int1's settling and the summing-node common mode at every crossed corner, took 33 minutes (1955 s).
+In the clean-clone run of `.ci/run` on commit ee54ce4 (empty HOME, 8 cores, both configurations side by side) the whole CI took 29 minutes (1715 s). Each of the six modulator transients of the schematic took 22 to 24 CPU minutes (1316 to 1446 s) with the other runs going, and together they used 8300 of the 12300 CPU seconds of all ngspice runs, read from the process list every 5 s. signoff/crossed.toml took 11 minutes. The CI run on commit f7cd445, which still ran int1's settling and the summing-node common mode at every crossed corner, took 33 minutes (1955 s).
 
 The same clone run with `.ci/run` under `taskset -c 0,1`, so that signoff saw two cores and ran two benches a configuration at once, passed in 91 minutes (5467 s), within the 120-minute limit. There each modulator transient took 18 to 22 CPU minutes (1071 to 1339 s). This was measured on the 8-core machine restricted to two cores, not on a 2-core machine.
 
