@@ -3,21 +3,41 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 SWEEPS := build/sweeps
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout
 
-.PHONY: modulator bench unit signoff pending test crossed mismatch clean
+.PHONY: modulator bench unit signoff pending test crossed mismatch layout picture clean
 
-modulator:
+modulator: layout
 	$(SIGNOFF) sim signoff/lodsig.toml modulator --corner $(CORNER)
 
-bench:
+bench: layout
 	$(SIGNOFF) sim signoff/lodsig.toml $(BENCH) --corner $(CORNER)
+
+layout: $(LAYOUT)/int1.gds
+
+# magic carries on after an error in a script, so a layout counts only once its gds is written
+$(LAYOUT)/ota1.gds: layout/ota1.tcl
+	@mkdir -p $(LAYOUT) && rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ota1.tcl < /dev/null > $(LAYOUT)/ota1.log 2>&1
+	@test -s $@ || { tail -20 $(LAYOUT)/ota1.log; exit 1; }
+
+$(LAYOUT)/int1.gds: layout/int1.tcl $(LAYOUT)/ota1.gds
+	@rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl < /dev/null > $(LAYOUT)/int1.log 2>&1
+	@test -s $@ || { tail -20 $(LAYOUT)/int1.log; exit 1; }
+
+# the committed picture of the drawn int1, through the klayout module of PYTHON_EXE
+picture: $(LAYOUT)/int1.gds
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT)/int1.gds int1 doc/int1_layout.png 600
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # the configurations run side by side, so that the short benches fill the cores while the
 # modulator transients run, and each log is printed whole when all have finished
-signoff:
+signoff: layout
 	@mkdir -p build && rm -f $(patsubst signoff/%.toml,build/%.rc,$(CONFIGS))
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -34,12 +54,12 @@ pending:
 
 test: unit signoff pending
 
-crossed:
+crossed: layout
 	$(SIGNOFF) sim sweeps/crossed.toml int1_step int2_cm modulator comparator clocks --out $(SWEEPS)/crossed
 	$(SIGNOFF) sim sweeps/range.toml modulator --corner slow,ss_1v62_85c --at dc_level=-0.75,0.75 --out $(SWEEPS)/max_input
 	$(SIGNOFF) sim sweeps/range.toml modulator_tone --corner slow,ss_1v62_85c --at tone_amplitude=0.5 --at tone_frequency=17e3 --out $(SWEEPS)/tone
 
-mismatch:
+mismatch: layout
 	$(SIGNOFF) sim sweeps/mismatch.toml modulator --corner slow --at dc_level=0.4 --samples 8 --out $(SWEEPS)/mismatch
 
 clean:

@@ -27,6 +27,8 @@ vrefn refns 0 0.5
 rrefp refps refp 10
 rrefn refns refn 10
 
+* lodsig is no cell of the configuration, so that int1 and ota1 come in as drawn
+.include circuit/lodsig.spice
 xdut vdd 0 clk reset inp inn refp refn dout lodsig
 cdout dout 0 10f
 

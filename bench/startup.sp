@@ -34,6 +34,25 @@ rctrl_ota1 xota1.ctrl xota1.vbn 100k
 routp_ota1 outp_ota1 level_cm 100k
 routn_ota1 outn_ota1 level_cm 100k
 
+* ota1 is drawn, and its extracted devices carry no schematic names, so its inner branch currents
+* are read from replicas of its bias devices, each driven by copies of the drawn nets it sits on
+ereplica_ibias replica_ibias 0 ibias_ota1 0 1
+ereplica_vcn replica_vcn 0 xota1.vcn 0 1
+ereplica_vbn replica_vbn 0 xota1.vbn 0 1
+ereplica_vcp replica_vcp 0 xota1.vcp 0 1
+ereplica_vbp replica_vbp 0 xota1.vbp 0 1
+ereplica_tail replica_tail 0 xota1.tail 0 1
+vreplica_vcn replica_vcn drain_vcn 0
+vreplica_vbn replica_vbn drain_vbn 0
+vreplica_vcp replica_vcp drain_vcp 0
+vreplica_vbp replica_vbp drain_vbp 0
+vreplica_tail replica_tail drain_tail 0
+xreplica_vcn drain_vcn replica_ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.95 l=3 ad=1.7255 as=1.7255 pd=12.48 ps=12.48
+xreplica_vbn drain_vbn replica_ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.05 l=3 ad=1.7545 as=1.7545 pd=12.68 ps=12.68
+xreplica_vcp drain_vcp replica_vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xreplica_vbp drain_vbp replica_vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26.7 l=3 ad=7.743 as=7.743 pd=53.98 ps=53.98
+xreplica_tail drain_tail replica_ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=111 l=3 ad=32.19 as=32.19 pd=222.58 ps=222.58
+
 vmeas_ota2 ibias_ota2 ib_ota2 0
 xota2 vdd 0 vcmi vcmi outp_ota2 outn_ota2 vdd 0 0 vdd vcm ibias_ota2 ota2
 rctrl_ota2 xota2.ctrl xota2.vbn 100k
@@ -53,13 +72,14 @@ xcmp vdd 0 vcm vcm 0 0 0 ibias_cmp bit bitb comparator
 .control
 set probes = ( @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id] @m.xbias.xm6.msky130_fd_pr__nfet_01v8_lvt[id] )
 set probes = ( $probes @m.xbias.xm7.msky130_fd_pr__nfet_01v8[id] @m.xbias.xm10.msky130_fd_pr__nfet_01v8[id] )
-foreach ota xota1 xota2 xsum
+foreach ota xota2 xsum
   foreach device xbd xbcn xbbn xbcp xbpd xtail
     set probes = ( $probes @m.{$ota}.{$device}.msky130_fd_pr__pfet_01v8_lvt[id] )
   end
 end
 set probes = ( $probes @m.xcmp.xm1.msky130_fd_pr__nfet_01v8[id] @m.xcmp.xm2.msky130_fd_pr__nfet_01v8[id] )
 save i(vmeas_ota1) i(vmeas_ota2) i(vmeas_sum) i(vmeas_cmp) i(vbias_supply) $probes
+save i(vreplica_vcn) i(vreplica_vbn) i(vreplica_vcp) i(vreplica_vbp) i(vreplica_tail)
 
 * steps of at most 100 ns, or a thousandth of the ramp on slower ramps, where the currents
 * follow the supply and the band crossings are interpolated
@@ -121,7 +141,14 @@ let wave_out_ota1 = abs(i(vmeas_ota1))
 let wave_out_ota2 = abs(i(vmeas_ota2))
 let wave_out_sum = abs(i(vmeas_sum))
 let wave_out_cmp = abs(i(vmeas_cmp))
-foreach ota ota1 ota2 sum
+* the ibias diode carries all of ota1's bias input
+let wave_ota1_bd = abs(i(vmeas_ota1))
+let wave_ota1_vcn = abs(i(vreplica_vcn))
+let wave_ota1_vbn = abs(i(vreplica_vbn))
+let wave_ota1_vcp = abs(i(vreplica_vcp))
+let wave_ota1_vbp = abs(i(vreplica_vbp))
+let wave_ota1_tail = abs(i(vreplica_tail))
+foreach ota ota2 sum
   let wave_{$ota}_bd = abs(@m.x{$ota}.xbd.msky130_fd_pr__pfet_01v8_lvt[id])
   let wave_{$ota}_vcn = abs(@m.x{$ota}.xbcn.msky130_fd_pr__pfet_01v8_lvt[id])
   let wave_{$ota}_vbn = abs(@m.x{$ota}.xbbn.msky130_fd_pr__pfet_01v8_lvt[id])

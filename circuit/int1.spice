@@ -79,12 +79,4 @@ xrvn sumn vcmi rst vss sw_n wn=0.42
 xry y1p y1n rst rstb vdd vss sw_tg wn=1 wp=2
 
 xota vdd vss sump sumn y1n y1p p1 p1b p2 p2b vcm ibias ota1
-
-* wire load estimates: mim bottom plates at 1.5 %, summing-node routing
-cwbp bp vss 22f
-cwbn bn vss 22f
-cwyp y1p vss 45f
-cwyn y1n vss 45f
-cwsp sump vss 60f
-cwsn sumn vss 60f
 .ends

@@ -26,10 +26,11 @@ The maximum stable input is 0.75 of full scale (DC, either sign). There the loop
 |---|---|---|
 | Schematic | circuit/*.spice, one block a file | complete, every block as transistors on the kit's devices |
 | Benches | bench/*.sp, bench/*.ctl, post scripts bench/*.py | complete for every transistor row |
-| Sign-off configuration | signoff/lodsig.toml (locked rows), signoff/crossed.toml (crossed corners), signoff/common/blocks.toml (cells and benches) | run by CI |
+| Sign-off configuration | signoff/lodsig.toml (locked rows), signoff/int1.toml (the drawn int1 and ota1), signoff/crossed.toml (crossed corners), signoff/common/blocks.toml (cells and benches) | run by CI |
 | Sweeps | sweeps/*.toml, `make crossed`, `make mismatch` | run outside CI, recorded in doc/crossed.md and doc/mismatch.md |
-| Layout of int1 | none | not drawn yet |
-| Extracted netlist | none | waits for the layout |
+| Layout of int1 | layout/ota1.tcl, layout/int1.tcl (Magic Tcl on the kit's device generators), `make layout` into build/layout/ | ota1 and int1 drawn, DRC clean and LVS matched (signoff/int1.toml) |
+| Extracted netlist | made by `signoff` from the layout on every run (capacitance only), under build/signoff/*/netlists/ | int1 and ota1 simulate extracted in every configuration; every other block is schematic |
+| Layout picture | doc/int1_layout.png, made by `make picture` (layout/picture.py) | current |
 | Real-number model | none | not built yet |
 | Decimator RTL and flow | none | not built yet |
 

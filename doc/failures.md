@@ -78,3 +78,25 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 - With int1's settling and the summing-node common mode at all six crossed corners, the clean-clone CI run on commit f7cd445 took 33 minutes on 8 cores (1955 s). The ngspice runs used 14300 CPU seconds, 8100 of them in the six modulator transients and 3100 in the twelve crossed int1_step and int2_cm transients, read from the process list every 5 s. CI now runs those rows at their worst crossings only, and `make crossed` runs every crossing.
 - ngspice ran a control block that came whole from an included file before the deck's .csparam values existed, so the transient had no step. The modulator decks include bench/modulator_run.ctl and close the block themselves, as the loop benches do.
 
+
+## Layout
+
+Each item below was found by `signoff run` of a scratch kind-analog configuration on the drawn cell (DRC in the kit's KLayout deck and Magic's full rules, LVS by Magic and Netgen).
+
+- ota1: a 0.26 um square via1 lacked its 0.085 um metal enclosure on one axis (via.5a, m2.5). Metal1 and metal2 around each via1 are now 0.32 um long along the strap, and across at the gate pads.
+- ota1: metal2 and metal3 around a via2 were too short on one axis (via2.4a, via2.5). Both are now 0.48 um long.
+- ota1: a switch gate pad with its via1 was under the metal1 minimum area (m1.6). A metal1 patch now grows away from the diffusion strips.
+- ota1: the metal3 island that takes a CMFB capacitor's top plate down sat within 1.34 um of the MIM (capm.2b_a, capm.11), and was moved out.
+- ota1: capacitor straps landed on the x positions of switch straps, which broke metal2 spacing and shorted rtp to rtn, so LVS saw three capacitors for four. The straps now run clear of the switch straps, which are 0.26 um wide.
+- ota1: the via1 at each strip end came within 0.13 um of the nfet gate pads (m1.2). The via moved 0.16 um into the strip, and gate-pad vias widen sideways.
+- ota1: the bias cascodes' sources were tied to their vss guard rings, which LVS reported as rs, rs2 and rs3 merged with vss. The ties were removed.
+- ota1: the script saved only the top cell, so the MIM cells were missing from build/layout and int1 could not load ota1.mag. Every cell is now saved.
+- A kind-analog configuration that listed the bias cell with `layout = ""` failed every row with "bias has no layout yet". The blocks around the drawn cell in its benches now come in through `[spice] include`, so the rows are judged on the extracted cell with schematic fixtures.
+- int1: the script loaded the previous run's int1.mag and drew over it, which gave metal1 spacing errors, odd capm shapes and LVS area errors. The script now deletes int1.mag before it starts.
+- int1: the metal4 riser of each resonator top plate started above its contact, so gtp and gtn were open, and its via3 pad sat 0.45 um from the plate (capm.2b_a, capm.11). The riser now starts on the plate and the via sits 2.9 um out.
+- int1: the two series resonator units were 1.04 um apart (capm.2b_a, capm.11). Their pitch is now 6 um.
+- int1: the switch pfets' own wells were 1.2 um apart (nwell.2a). One well now covers the whole pfet group.
+- int1: source and drain metal1 pads of adjacent switches were 0.08 um apart (m1.2). Each pad now covers only its via.
+- int1: ota1's inp riser ran into the vdd body-tie drop and shorted sump to vdd in LVS. The body ties now avoid the riser gaps.
+- int1: the script hung in the loop that skips the riser gaps, on a floating-point equality. The comparison now has a small margin.
+- The startup bench read ota1's inner branch currents from its devices by name (@m.xota1.xbd and so on). The extracted ota1 numbers its devices, so every one of those probes failed. The bench now reads them from replicas of the bias devices driven by copies of the drawn nets, and reads the ibias diode's current at ota1's ibias pin. At tt on the extracted ota1 the replicas read 0.9998 to 1.0015 of the design currents.
