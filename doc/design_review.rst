@@ -83,8 +83,8 @@ The plan was reviewed before design work by reviewers who had taken no part in i
    * - 14
      - The first-integrator OTA rows are judged in a configuration of kind models, which simulates the schematic. If wiring at the folding nodes took the phase margin from 58 to 52 degrees after extraction, the row would still pass, and a layout with DRC errors or an LVS mismatch would pass every row.
      - high
-     - The first integrator gets a configuration of kind analog once it is drawn, with DRC, LVS and the three OTA rows on the extracted netlist at every corner.
-     - open: the int1 layout and its configuration are not built yet, and stand in the pending list
+     - int1 and ota1 are drawn, and signoff/int1.toml, a configuration of kind analog, runs DRC, LVS and extraction on both, the four ota1 rows (gain, bandwidth, phase margin and hold-phase margin) on the extracted ota1 at every corner, and int1's settling on the extracted int1. Every other configuration simulates int1 and ota1 extracted as well. A planted layout fault (one Ci1 unit mapped to the other side) must fail its LVS.
+     - signoff/int1.toml in CI: on the extracted ota1 the hold-phase margin reads 68.7 degrees at slow against 68.0 on the schematic, the gain 63.73 dB and the bandwidth 21.97 MHz against 22.51, and the fault is caught by LVS
 
 Review of the first cut
 -----------------------
@@ -138,7 +138,7 @@ The first transistor cut was read as a designer would read it, its benches were 
    * - 22
      - CI had no time margin. On a quiet machine a clean-clone CI passed in 29 minutes with each modulator transient near 28 CPU minutes, and on a loaded machine every transient timed out.
      - high
-     - The modulator transient saves only the vectors its figures need and runs gear at reltol 1e-4 and trtol 7 with a 20 ns step limit, the loosest step control that kept every comparator decision right (trapezoidal integration, reltol 1e-3, trtol 30 and 70 and device bypass were tried and failed, doc/failures.md); row decision_errors guards it. With the hand-written clock generator and SR latch (finding 25) and device bypass a transient costs 22 to 24 CPU minutes in CI. The short benches were made leaner, the ota1_swing DC sweep, which the simulator's HSPICE mode solved point by point from a fresh operating point, became a transient ramp, and the crossed int1 and common-mode transients run in CI at their worst crossings only, with every crossing in `make crossed`. The clean-clone CI on commit ee54ce4 took 29 minutes on 8 cores and 91 minutes restricted to two cores.
+     - The modulator transient saves only the vectors its figures need and runs gear at reltol 1e-4 and trtol 7 with a 20 ns step limit, the loosest step control that kept every comparator decision right (trapezoidal integration, reltol 1e-3, trtol 30 and 70 and device bypass were tried and failed, doc/failures.md); row decision_errors guards it. With the hand-written clock generator and SR latch (finding 25) and device bypass a transient costs 22 to 24 CPU minutes in CI. The short benches were made leaner, the ota1_swing DC sweep, which the simulator's HSPICE mode solved point by point from a fresh operating point, became a transient ramp, and the crossed int1 and common-mode transients run in CI at their worst crossings only, with every crossing in `make crossed`. The clean-clone CI on commit ee54ce4 took 29 minutes on 8 cores and 91 minutes restricted to two cores. With int1 drawn and simulated extracted the clean-clone CI on commit 81cbe20 took 46 minutes on 8 cores, its transients 31 to 35 CPU minutes each, and this finding is open again (pending row ci-time).
      - CI wall time and one transient's CPU time, recorded in the README
    * - 23
      - The DC error grew with the supply and the cold: ff at 1.98 V and -40 C read 4.23 and 2.55 %FS, and tt at 1.98 V read 1.106 %FS at +0.4.
@@ -149,7 +149,7 @@ The first transistor cut was read as a designer would read it, its benches were 
      - The resonator capacitor was drawn at w = l = 1.58 um, below the 2.00 um side that the kit's MIM generator draws, so LVS would fail on its size.
      - high
      - Cg is two units of w = l = 2.3 um (about 12 fF each) in series on each side, so g stays 2.0e-3. The NTF zeros stay at 11.5 kHz (11.2 to 11.9 kHz over the capacitor corners, by hand from z = 1 ± j·sqrt(g·a2)).
-     - LVS of the drawn int1, when it is drawn
+     - LVS of the drawn int1 in signoff/int1.toml, which matches the four 2.3 um units
    * - 25
      - The clock generator and the comparator's SR latch were built from sky130_fd_sc_hd cells, 264 transistors of the modulator's 503, and their netlists carry no junction areas. One modulator transient took 38 CPU minutes at typical in the clean-clone CI run on commit 8ad6a42.
      - high

@@ -18,7 +18,7 @@ The loop is the low-distortion feed-forward form. Its sum is formed by a direct-
 
 The coefficients are a1 = 1/2 (Cs1/Ci1 = 1.5 pF/3 pF), a2 = 2/5 (80 fF/200 fF), b1 = 4 and b2 = 5 (C1 : C2 : Cu = 200 : 250 : 50 fF), and a resonator g = 2.0e-3 that moves the NTF zeros to 11.5 kHz. Cg is two 12 fF MIM units in series on each side, because the kit's MIM generator draws no side under 2 um.
 
-The maximum stable input is 0.75 of full scale (DC, either sign). There the loop equations of the plan, run in double precision over 65536 clocks, put y2 at 0.42 V a side and y1 at 0.32 V a side, inside the ±0.46 V that the OTAs are sized for. At 0.8 of full scale y2 reaches 0.50 V a side. On the schematic the modulator at ±0.75 of full scale reads at most 0.096 %FS at the slow corner and at ss, 1.62 V and 85 C, with y1 at 0.29 V and y2 at 0.35 V a side, and a -6 dBFS tone at 17 kHz takes y1 to 0.31 V and y2 to 0.17 V a side (sweeps/range.toml, `make crossed`; doc/crossed.md gives the runs). Reset must be held for at least 12 clocks after power-up, because each OTA's common-mode feedback needs about 8 clocks to settle and INT2 keeps any output common-mode error left on Ci2 when reset is released.
+The maximum stable input is 0.75 of full scale (DC, either sign). There the loop equations of the plan, run in double precision over 65536 clocks, put y2 at 0.42 V a side and y1 at 0.32 V a side, inside the ±0.46 V that the OTAs are sized for. At 0.8 of full scale y2 reaches 0.50 V a side. With the extracted int1 the modulator at ±0.75 of full scale reads at most 0.096 %FS at the slow corner and at ss, 1.62 V and 85 C, with y1 at most 0.27 V and y2 at most 0.30 V a side, and a -6 dBFS tone at 17 kHz takes y1 to 0.33 V and y2 to 0.21 V a side (sweeps/range.toml, `make crossed`; doc/crossed.md gives the runs). Reset must be held for at least 12 clocks after power-up, because each OTA's common-mode feedback needs about 8 clocks to settle and INT2 keeps any output common-mode error left on Ci2 when reset is released.
 
 ## Views
 
@@ -36,57 +36,60 @@ The maximum stable input is 0.75 of full scale (DC, either sign). There the loop
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet). Unless the row says otherwise it was printed by `signoff run` through `.ci/run` on a clean clone of commit ee54ce4, with an empty HOME and the lock beside it, on 2026-12-21. The worst corner is given where a row holds at several. Rows of the project's own are marked so, and every row still short stands in signoff/pending with its figure.
+int1 and ota1 are drawn, and every bench that holds them simulates their extracted netlist (capacitance only), in every configuration. The Netlist column says which. "extracted" means that int1 or ota1 in the bench is the extracted layout and the blocks around them are schematics; "schematic" means that the bench holds neither. Unless the row says otherwise each figure was printed by `signoff run` through `.ci/run` on a clean clone of commit 81cbe20, with an empty HOME and the lock beside it, on 2026-12-21. signoff's own tables for signoff/lodsig.toml and signoff/crossed.toml (configurations of kind models) mark every figure "on the schematic", also where the run folder's netlist holds the extracted int1 or ota1. The worst corner is given where a row holds at several. Rows of the project's own are marked so, and every row still short stands in signoff/pending with its figure.
 
-| Row | Limit | Figure | Where | Bench | Status |
-|---|---|---|---|---|---|
-| DC error, typical (sinc2 mean of the last 128 of 192 bits) | at most 1 %FS | 0.048 %FS at -0.5 and at +0.4 | tt | modulator | met |
-| DC error, every corner | at most 2 %FS | 0.048 %FS (0.000 at slow at both levels, 0.048 and 0.000 at fast) | tt, fast | modulator | met |
-| Power without the bench reference and clock | at most 400 uW | 293.7 uW | tt | modulator | met |
-| ota1 DC gain into its integrating load | at least 60 dB | 63.74 dB | slow | ota1_loop | met |
-| ota1 unity-gain bandwidth into that load | at least 8 MHz | 22.51 MHz (loop crossover 13.2 MHz) | slow | ota1_loop | met |
-| ota1 phase margin into that load | at least 55 deg | 80.5 deg | slow | ota1_loop | met |
-| ota1 phase margin, hold-phase network | at least 55 deg | 68.0 deg | slow | ota1_loop | met |
-| ota1 common-mode loop phase margin | at least 55 deg | 79.0 deg | slow | ota1_loop | met |
-| ota2 phase margin, lower phase | at least 55 deg | 77.8 deg | fast | ota2_loop | met |
-| ota2 common-mode phase margin | at least 55 deg | 59.9 deg | slow | ota2_loop | met |
-| ota_sum phase margin, lower phase | at least 55 deg | 77.7 deg | fast | sum_loop | met |
-| ota_sum common-mode phase margin | at least 55 deg | 66.6 deg | slow | sum_loop | met |
-| Bias start-up, settling after vdd passes 1.62 V | at most 20 us | 4.26 us | slow, 10 us ramp | startup | met |
-| Bias branches stuck after the ramp (28 branches) | 0 | 0 | every corner and ramp | startup | met |
-| Input-referred noise over 20 kHz, estimate | at most 30 uVrms | 25.5 uVrms (kT/C 14.4, thermal 19.5 with n = 5.0, flicker 8.1) | slow, 85 C | noise | met |
-| ota1 untrimmed offset, 30 samples | reported | mean 0.38 mV, sigma 1.82 mV, 3 sigma -5.1 to +5.8 mV | tt | offset | reported |
-| Comparator untrimmed offset, 30 samples | reported | mean 1.16 mV, sigma 4.85 mV, 3 sigma -13.4 to +15.7 mV | tt | offset | reported |
-| Model SNDR at -6 dBFS, worst corner | at least 74 dB | no bench yet | | model | pending |
-| Model against transistors, DC mean | at most 1 %FS | the modulator bench does not run the model yet | | modulator | pending |
-| Model peak SNDR at -3 dBFS (stretch) | 78 dB | no bench yet | | model | printed only |
-| Decimator bench failures and unknown outputs after reset | 0 | no bench yet | | decimator | pending |
-| Decimator flow: violations and slack at slow and fast | 0 violations, slack at least 0 | no flow yet | | flow | pending |
-| int1 settling on the worst step (project) | at most 0.1 % | 0.0081 % | slow | int1_step | met |
-| Flicker weight of a slow ota1 input error (project) | 0.8 to 1.25 | 1.017 | tt | int1_weight | met |
-| ota1 output range a side (project) | at least 460 mV | 392.7 mV (516.4 mV at -40 C) | slow, 85 C | ota1_swing | unmet, pending |
-| ota2 and ota_sum output range a side (project) | at least 460 mV | 469.6 and 469.0 mV | slow, 85 C | swing | met |
-| INT2 and adder summing-node common mode after reset (project) | at most 20 mV | 0.86 and 13.1 mV | fast | int2_cm | met |
-| Retime errors of dout and decisions against inputs over 20 mV (project) | 0 | 0 and 0 | every corner, both levels | modulator | met |
-| Settled y1 and y2 excursion from vcm (project) | at most 0.46 V | 0.33 and 0.23 V | tt, -0.5 | modulator | met |
+| Row | Limit | Figure | Where | Bench | Netlist | Status |
+|---|---|---|---|---|---|---|
+| DC error, typical (sinc2 mean of the last 128 of 192 bits) | at most 1 %FS | 0.048 %FS at -0.5 and at +0.4 | tt | modulator | extracted | met |
+| DC error, every corner | at most 2 %FS | 0.048 %FS (0.048 and 0.000 at slow, 0.000 at fast at both levels) | tt, slow | modulator | extracted | met |
+| Power without the bench reference and clock | at most 400 uW | 298.1 uW (293.7 uW on the schematic, CI on ee54ce4) | tt | modulator | extracted | met |
+| ota1 DC gain into its integrating load | at least 60 dB | 63.73 dB (schematic 63.74) | slow | ota1_loop | extracted | met, in signoff/lodsig.toml and signoff/int1.toml |
+| ota1 unity-gain bandwidth into that load | at least 8 MHz | 21.97 MHz (schematic 22.51) | slow | ota1_loop | extracted | met, in both |
+| ota1 phase margin into that load | at least 55 deg | 80.6 deg (schematic 80.5) | slow | ota1_loop | extracted | met, in both |
+| ota1 phase margin, hold-phase network | at least 55 deg | 68.7 deg (schematic 68.0) | slow | ota1_loop | extracted | met, in both |
+| ota1 common-mode loop phase margin | at least 55 deg | 79.7 deg (schematic 79.0) | slow | ota1_loop | extracted | met |
+| ota2 phase margin, lower phase | at least 55 deg | 77.8 deg | fast | ota2_loop | schematic | met |
+| ota2 common-mode phase margin | at least 55 deg | 59.9 deg | slow | ota2_loop | schematic | met |
+| ota_sum phase margin, lower phase | at least 55 deg | 77.7 deg | fast | sum_loop | schematic | met |
+| ota_sum common-mode phase margin | at least 55 deg | 66.6 deg | slow | sum_loop | schematic | met |
+| Bias start-up, settling after vdd passes 1.62 V | at most 20 us | 4.26 us | slow, 10 us ramp | startup | extracted ota1 | met |
+| Bias branches stuck after the ramp (28 branches) | 0 | 0 | every corner and ramp | startup | extracted ota1 | met |
+| Input-referred noise over 20 kHz, estimate | at most 30 uVrms | 25.5 uVrms (kT/C 14.4, thermal 19.5 with n = 5.0, flicker 8.1) | slow, 85 C | noise | extracted ota1 | met |
+| ota1 untrimmed offset, 30 samples | reported | mean -0.44 mV, sigma 1.60 mV, 3 sigma -5.2 to +4.4 mV | tt | offset | extracted ota1 | reported |
+| Comparator untrimmed offset, 30 samples | reported | mean 0.26 mV, sigma 3.75 mV, 3 sigma -11.0 to +11.5 mV | tt | offset | schematic comparator | reported |
+| Model SNDR at -6 dBFS, worst corner | at least 74 dB | no bench yet | | model | | pending |
+| Model against transistors, DC mean | at most 1 %FS | the modulator bench does not run the model yet | | modulator | | pending |
+| Model peak SNDR at -3 dBFS (stretch) | 78 dB | no bench yet | | model | | printed only |
+| Decimator bench failures and unknown outputs after reset | 0 | no bench yet | | decimator | | pending |
+| Decimator flow: violations and slack at slow and fast | 0 violations, slack at least 0 | no flow yet | | flow | | pending |
+| int1 DRC and LVS (signoff/int1.toml) | no error, matched | clean in the kit's KLayout deck and Magic's rules, matched | | drc, lvs | layout | met |
+| int1 settling on the worst step (project) | at most 0.1 % | 0.0068 % (schematic 0.0081 %, CI on ee54ce4) | slow | int1_step, signoff/int1.toml | extracted | met |
+| Flicker weight of a slow ota1 input error (project) | 0.8 to 1.25 | 1.011 | tt | int1_weight | extracted ota1 | met |
+| ota1 output range a side (project) | at least 460 mV | 393.7 mV (516.8 mV at -40 C) | slow, 85 C | ota1_swing | extracted | unmet, pending |
+| ota2 and ota_sum output range a side (project) | at least 460 mV | 469.6 and 469.0 mV | slow, 85 C | swing | schematic | met |
+| INT2 and adder summing-node common mode after reset (project) | at most 20 mV | 0.86 and 13.1 mV | fast | int2_cm | schematic | met |
+| Retime errors of dout and decisions against inputs over 20 mV (project) | 0 | 0 and 0 | every corner, both levels | modulator | extracted | met |
+| Settled y1 and y2 excursion from vcm (project) | at most 0.46 V | 0.34 and 0.21 V | fast, +0.4 | modulator | extracted | met |
+
+The comparator's offset samples differ from those of the earlier schematic runs (mean 1.16 mV, sigma 4.85 mV), although the comparator is unchanged. The offset bench draws the mismatch of ota1 and the comparator in one run, and the extracted ota1 has more devices than its schematic, which presumably gives the comparator's devices other draws. This was not checked further.
 
 The offset figures come from the binary-search offset bench, which reads the comparator's trip point to 16 uV. The earlier ramp bench read it 0.1 to 1.1 mV high, by `signoff sim` runs of both benches on the same eight samples of the schematic (doc/failures.md). The adder's summing-node common mode at fast rose from 9.8 to 13.1 mV with the hand-written clock generator and the int2_cm bench at the configuration's reltol.
 
-At the six crossed corners of signoff/crossed.toml (same CI run) every OTA gain, bandwidth and phase-margin row and the start-up rows hold. int1's settling (at most 0.0017 %) and the summing-node common mode (at most 0.97 and 11.1 mV) hold at all six in the CI run on commit 3cb7bdd, and CI now runs them at their worst crossings and where the first cut lost its DC accuracy, while `make crossed` runs all six. ota1's output range is short at the two hot corners at 1.62 V (321 mV a side at ff, 393 mV at ss, against 460 mV), and ota2's and ota_sum's by 5 mV at ff, 1.62 V and 85 C. doc/crossed.md holds the crossed figures, with the whole-modulator runs at three crossings (at most 0.05 %FS, no retime or decision error), and doc/mismatch.md the eight-seed mismatch record of the modulator at slow and +0.4 (at most 0.39 %FS, `make mismatch`).
+At the six crossed corners of signoff/crossed.toml (same CI run) every OTA gain, bandwidth and phase-margin row and the start-up rows hold, ota1's on the extracted ota1. On the extracted int1, `make crossed` on the circuit of commit 81cbe20 read int1's settling at most 0.0042 % (ff, 1.62 V and 85 C, now CI's crossing for that row), the summing-node common mode at most 0.97 and 11.1 mV, and the whole modulator at three crossings at most 0.05 %FS with no retime or decision error. ota1's output range is short at the two hot corners at 1.62 V (321 mV a side at ff, 394 mV at ss, against 460 mV, extracted), and ota2's and ota_sum's by 5 mV at ff, 1.62 V and 85 C. doc/crossed.md holds the crossed figures with the schematic ones beside them, and doc/mismatch.md the eight-seed mismatch record of the modulator at slow and +0.4 on the schematic (at most 0.39 %FS, `make mismatch`, not repeated on the extracted int1).
 
 ## Run time
 
 The modulator bench runs gear integration at reltol 1e-4 with the default trtol of 7, a 20 ns step limit and device bypass. Every looser step control that was tried let a latch flip or made wrong comparator decisions (doc/failures.md, Modulator bench), and the bench counts both (rows decision_errors and retime_errors). Most of its time points fall in the 20 ns after each clock edge, about 500 a clock.
 
-In the clean-clone run of `.ci/run` on commit ee54ce4 (empty HOME, 8 cores, both configurations side by side) the whole CI took 29 minutes (1715 s). Each of the six modulator transients of the schematic took 22 to 24 CPU minutes (1316 to 1446 s) with the other runs going, and together they used 8300 of the 12300 CPU seconds of all ngspice runs, read from the process list every 5 s. signoff/crossed.toml took 11 minutes. The CI run on commit f7cd445, which still ran int1's settling and the summing-node common mode at every crossed corner, took 33 minutes (1955 s).
+In the clean-clone run of `.ci/run` on commit 81cbe20 (empty HOME, 8 cores, the three configurations side by side) the whole CI took 46 minutes (2754 s), against the 30 minutes that CI aims at, and stands in signoff/pending as ci-time. Each of the six modulator transients on the extracted int1 took 31 to 35 CPU minutes (1865 to 2084 s) with the other runs going, and together they used 11800 of the 17900 CPU seconds of all ngspice runs, read from the process list every 5 s. The transients ran from the first minute to the last, so they set the wall time. signoff/int1.toml took 12 minutes and signoff/crossed.toml 17.
 
-The same clone run with `.ci/run` under `taskset -c 0,1`, so that signoff saw two cores and ran two benches a configuration at once, passed in 91 minutes (5467 s), within the 120-minute limit. There each modulator transient took 18 to 22 CPU minutes (1071 to 1339 s). This was measured on the 8-core machine restricted to two cores, not on a 2-core machine.
+Two causes add up. The extracted int1 costs more to simulate than its schematic. 40-clock copies of the modulator deck at typical, run by hand side by side outside signoff, took 333 CPU seconds with the extracted int1 and 305 with the schematic. With the 569 wiring capacitors taken out of the extracted netlist the copy took 304 s, and with ota1's parallel fingers merged into single devices 348 s, so the capacitors make the difference and the fingers do not. The machine of this run was also slower than that of the run on ee54ce4: the schematic modulator at typical took 1608 CPU seconds with at most five runs going, against 1316 to 1446 s in the loaded CI run on ee54ce4. On two cores the run was not repeated. The run on ee54ce4 under `taskset -c 0,1` took 91 minutes (5467 s), and scaled by the CPU time of all ngspice runs (17900 against 12300 s) this run would take about 130 minutes, over CI's 120-minute limit. The clock generator, with 160 transistors the largest block of the modulator and the source of about ten bursts of short time steps a clock, is where the time can come from.
 
 ## Set-up
 
-The project needs these tools on the machine: `signoff`, the sign-off command that judges every row of the specification (its last line is the verdict, and only `SIGNOFF PASS` is signed off), ngspice, the SKY130 PDK under `PDK_ROOT`, Python 3 and pytest. `.ci/run` installs pytest and make where they are missing.
+The project needs these tools on the machine: `signoff`, the sign-off command that judges every row of the specification (its last line is the verdict, and only `SIGNOFF PASS` is signed off), ngspice, Magic with the SKY130 PDK under `PDK_ROOT` (which draws the layout, and which `signoff` uses with Netgen and KLayout for DRC, LVS and extraction), Python 3 and pytest. `.ci/run` installs pytest and make where they are missing. `make picture` also needs the klayout Python module of `PYTHON_EXE`.
 
-Run the modulator at the typical corner (both DC levels, about 20 CPU minutes a level, so start it in the background):
+Run the modulator at the typical corner (both DC levels, about 30 CPU minutes a level on the extracted int1, so start it in the background):
 
     make modulator
 
@@ -117,7 +120,7 @@ Reset shorts each OTA's outputs together and its summing nodes together, and hol
 
 ### Sizing at the slow corner
 
-Drain current, gm/Id and saturation voltage of the main devices at the slow corner (ss, 1.62 V, -40 C), from `signoff sim signoff/lodsig.toml oppoint --corner slow` on the schematic. The deck is a static point with the phases held in p1 and each CMFB control node at its replica level, so it stands for the settled clocked circuit.
+Drain current, gm/Id and saturation voltage of the main devices at the slow corner (ss, 1.62 V, -40 C), from `signoff sim signoff/lodsig.toml oppoint --corner slow --schematic` on the schematic. The deck probes devices by name, so it needs the schematic of ota1, whose extracted devices are numbered. The deck is a static point with the phases held in p1 and each CMFB control node at its replica level, so it stands for the settled clocked circuit.
 
 ota1
 
@@ -159,6 +162,51 @@ comparator
 | xm2 | preamplifier tail | nfet_01v8 | 12/3 | 3.33 | 21.6 | 70 |
 | xm3 | preamplifier input | nfet_01v8_lvt | 8/0.5 | 1.67 | 27.7 | 39 |
 
+## Layout
+
+![int1 as drawn](doc/int1_layout.png)
+
+int1 is drawn in Magic by layout/int1.tcl, with ota1 as its own cell from layout/ota1.tcl, both placing the kit's device generators (`make layout` writes build/layout/). int1 is 146.0 x 240.6 um (35,120 um2), of which ota1 is 138.0 x 88.4 um (12,202 um2). From the bottom up it holds ota1 on a lower bus of supplies and phases, an upper bus joined to it at the left edge, one row of switches, a routing channel and the capacitor array. The top-plate nets (tp, tn, sump, sumn) run on metal4 nearest the array, and no phase line runs in the channel. Every port is labelled on metal at the left edge, except y1p and y1n, which leave at the right.
+
+Cs1 and Ci1 are one array of 250 fF units (11.03 um squares) in a ring of dummies, whose plates are both tied to vss. The map reads the same turned through 180 degrees, so the centroids of all four groups fall on the array's centre (a = Cs1 p, b = Cs1 n, c = Ci1 p, d = Ci1 n, X = dummy, top row first):
+
+```
+X X X X X X X X
+X d b c d a c X
+X c a d c b d X
+X d c b a d c X
+X c d a b c d X
+X d b c d a c X
+X c a d c b d X
+X X X X X X X X
+```
+
+ota1
+
+| Device | Fingers | Placement |
+|---|---|---|
+| xinp, xinn | 4 x 25 um each | interdigitated ABBA, in an n-well of their own tied to tail |
+| xsp, xsn | 4 x 20 um each | interdigitated ABBA |
+| xtp, xtn | 4 x 45 um each | interdigitated ABBA |
+| xcpp, xcpn | 4 x 37.5 um each | interdigitated ABBA |
+| xtail | 4 x 27.75 um | |
+| xcnp, xcnn | 2 x 15 um each | side by side |
+| bias devices and CMFB switches | one each | |
+
+Each device has its own guard ring. ota1 extracts to 65 transistors, against 37 in its schematic, and every finger is simulated as a device of its own.
+
+signoff/int1.toml checks both cells in the kit's KLayout deck and Magic's full rules (clean), matches them against their schematics by Magic and Netgen, and simulates the capacitance-only netlist it extracts. ota1 on its own, extracted, in the clean-clone CI run on commit 81cbe20:
+
+| Corner | Gain (dB) | Bandwidth (MHz) | Phase margin (deg) | Hold-phase margin (deg) |
+|---|---|---|---|---|
+| tt | 66.69 | 30.06 | 82.5 | 70.9 |
+| slow | 63.73 | 21.97 | 80.6 | 68.7 |
+| fast | 68.86 | 41.87 | 84.2 | 72.4 |
+
+The schematic gave 63.74 dB, 22.51 MHz, 80.5 and 68.0 degrees at slow (CI on ee54ce4). The hold-phase margin comes out a little higher extracted, probably because drains shared between fingers have less junction area than the schematic gives, and the bandwidth about 2.4 % lower.
+
+The extraction gives int1 2572 fF of wiring capacitance (int1.wiring_fF), of which ota1 holds 1101 fF, most of it on vdd and vss. In ota1 the folding nodes fp and fn carry 39 and 41 fF, sp and sn 70 and 65 fF, and the outputs 59 and 57 fF. Each summing node of int1 carries about 113 fF beyond its MIM units, against the 60 fF that the schematic had estimated, and the routing channels couple sump to sumn by 41 fF and y1p to y1n by 54 fF. Magic also counts about 11.6 fF between the plates of every MIM unit, from metal4 over metal3 inside the capacitor, on top of the device. That adds 4.6 % to Cs1 and Ci1 alike, so their ratio holds. These per-net figures were read from the extracted netlists of a run on the same layout.
+
 ## Benches
 
 The benches are plain ngspice decks in `bench/`, run by `signoff` at the typical, slow (ss, 1.62 V, -40 C) and fast (ff, 1.98 V, 85 C) corners, and in signoff/crossed.toml at six crossed corners.
@@ -168,16 +216,25 @@ The benches are plain ngspice decks in `bench/`, run by `signoff` at the typical
 | modulator | The whole lodsig, reset for two clocks, then 192 clocks at a DC input | error_pct, power_uw, retime_errors, y1_swing_v, y2_swing_v, w_swing_v, int1_cm_mv, int2_cm_mv |
 | modulator_tone | The same with a sine input, for the sweeps | the swings |
 | ota1_loop, ota2_loop, sum_loop | Each OTA in its p1 and p2 networks on its own bias cell, settled in a 12-clock transient and then held; the shared measurement is bench/loop_measure.ctl, which prints no figure if a held level moved over 2 mV in the last four clocks | gain_db, ugb_mhz, pm_deg, hold_pm_deg, cm_pm_deg |
-| int1_step | int1 with the clock generator, bias cell, int2 and adder on its worst step, u = -0.4 V after a +0.8 V decision | settle_pct |
+| int1_step | int1 with the clock generator, bias cell, int2 and adder on its worst step, u = -0.4 V after a +0.8 V decision (signoff/int1.toml, and the crossed corners) | settle_pct |
 | int1_weight | The integrator built from int1's parts with 1 mV in series with one ota1 input, against 1 mV at its input | weight |
 | ota1_swing, swing | ota1 open loop, and ota2 and ota_sum in capacitive feedback, each on a slow input ramp | output range a side before the incremental gain halves |
 | int2_cm | int2, adder, comparator and clock generator from reset | summing-node common mode from vcmi |
-| startup | The bias cell loading the three OTAs and the comparator on supply ramps of 10 us, 100 us and 1 ms | settle_us, stuck_branches over 28 branches |
+| startup | The bias cell loading the three OTAs and the comparator on supply ramps of 10 us, 100 us and 1 ms. ota1's inner branches are read from replicas of its bias devices driven by copies of the drawn nets, because its extracted devices are numbered | settle_us, stuck_branches over 28 branches |
 | noise | ota1 on the bias cell, .noise, plus sampled kT/C and OTA thermal noise | input_uvrms, an estimate |
 | offset | ota1 nulled by a servo for 20 clocks, and the comparator in an 11-step binary search for its trip point, 30 fixed-seed mismatch samples | ota1_mv, comparator_mv |
 | comparator, clocks, oppoint | Design decks for the comparator, the clock generator and the sizing tables | decision delay, non-overlap gap, advance, skew, operating points |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so the input-referred noise is the sum of the sampled kT/C of Cs1, the OTA's thermal noise sampled at the opening of p1a, with its noise factor read from .noise of ota1, and the flicker part of ota1's own input-referred spectrum from 1 Hz to 20 kHz at a weight of 1, which int1_weight confirms in a clocked transient.
+
+## Planted faults
+
+Each fault is a patch under tests/faults/ that `signoff run` applies to a copy of the project, and it must make a passing check fail there.
+
+| Fault | Patch | Caught by | Last result |
+|---|---|---|---|
+| The bias start-up pull-down takes its gate from pbias, so the start-up device never fires | tests/faults/bias_startup_gate.patch | row startup_stuck (signoff/lodsig.toml) | caught, CI on 81cbe20 |
+| One Ci1 unit of the positive side is mapped to the negative side of the capacitor array | tests/faults/int1_ci_unit_side.patch, rebuilt by `make layout` | LVS of int1 (signoff/int1.toml), which finds 11 Ci1 units on one side and 13 on the other | caught, CI on 81cbe20 |
 
 ## Open items
 

@@ -100,3 +100,4 @@ Each item below was found by `signoff run` of a scratch kind-analog configuratio
 - int1: ota1's inp riser ran into the vdd body-tie drop and shorted sump to vdd in LVS. The body ties now avoid the riser gaps.
 - int1: the script hung in the loop that skips the riser gaps, on a floating-point equality. The comparison now has a small margin.
 - The startup bench read ota1's inner branch currents from its devices by name (@m.xota1.xbd and so on). The extracted ota1 numbers its devices, so every one of those probes failed. The bench now reads them from replicas of the bias devices driven by copies of the drawn nets, and reads the ibias diode's current at ota1's ibias pin. At tt on the extracted ota1 the replicas read 0.9998 to 1.0015 of the design currents.
+- With int1 and ota1 extracted the clean-clone CI on commit 81cbe20 took 46 minutes on 8 cores. The extracted int1's 569 wiring capacitors cost about 9 % more CPU a modulator transient (40-clock copies at typical: 333 against 305 CPU seconds, and 304 without those capacitors), and that run's machine was slower than the one of the earlier 29-minute run. It is not fixed yet and stands in signoff/pending as ci-time.
