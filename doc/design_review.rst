@@ -138,7 +138,7 @@ The first transistor cut was read as a designer would read it, its benches were 
    * - 22
      - CI had no time margin. On a quiet machine a clean-clone CI passed in 29 minutes with each modulator transient near 28 CPU minutes, and on a loaded machine every transient timed out.
      - high
-     - The modulator transient saves only the vectors its figures need and runs gear at reltol 1e-4 and trtol 7 with a 20 ns step limit, the loosest step control that kept every comparator decision right (trapezoidal integration, reltol 1e-3, trtol 30 and 70 and device bypass were tried and failed, doc/failures.md); row decision_errors guards it. With the hand-written clock generator and SR latch (finding 25) and device bypass a transient costs 22 to 24 CPU minutes in CI. The short benches were made leaner, the ota1_swing DC sweep, which the simulator's HSPICE mode solved point by point from a fresh operating point, became a transient ramp, and the crossed int1 and common-mode transients run in CI at their worst crossings only, with every crossing in `make crossed`. The clean-clone CI on commit ee54ce4 took 29 minutes on 8 cores and 91 minutes restricted to two cores. With int1 drawn and simulated extracted the clean-clone CI on commit 81cbe20 took 46 minutes on 8 cores, its transients 31 to 35 CPU minutes each, and this finding is open again (pending row ci-time).
+     - The modulator transient saves only the vectors its figures need and runs gear at reltol 1e-4 and trtol 7 with a 20 ns step limit, the loosest step control that kept every comparator decision right (trapezoidal integration, reltol 1e-3, trtol 30 and 70 and device bypass were tried and failed, doc/failures.md); row decision_errors guards it. With the hand-written clock generator and SR latch (finding 25) and device bypass a transient costs 22 to 24 CPU minutes in CI. The short benches were made leaner, the ota1_swing DC sweep, which the simulator's HSPICE mode solved point by point from a fresh operating point, became a transient ramp, and the crossed int1 and common-mode transients run in CI at their worst crossings only, with every crossing in `make crossed`. The clean-clone CI on commit ee54ce4 took 29 minutes on 8 cores and 91 minutes restricted to two cores. With int1 drawn and simulated extracted the clean-clone CI on commit 81cbe20 took 46 minutes on 8 cores (41 on commit ff802ca), its transients 31 to 35 CPU minutes each, and this finding is open again (pending row ci-time).
      - CI wall time and one transient's CPU time, recorded in the README
    * - 23
      - The DC error grew with the supply and the cold: ff at 1.98 V and -40 C read 4.23 and 2.55 %FS, and tt at 1.98 V read 1.106 %FS at +0.4.

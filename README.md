@@ -29,7 +29,7 @@ The maximum stable input is 0.75 of full scale (DC, either sign). There the loop
 | Sign-off configuration | signoff/lodsig.toml (locked rows), signoff/int1.toml (the drawn int1 and ota1), signoff/crossed.toml (crossed corners), signoff/common/blocks.toml (cells and benches) | run by CI |
 | Sweeps | sweeps/*.toml, `make crossed`, `make mismatch` | run outside CI, recorded in doc/crossed.md and doc/mismatch.md |
 | Layout of int1 | layout/ota1.tcl, layout/int1.tcl (Magic Tcl on the kit's device generators), `make layout` into build/layout/ | ota1 and int1 drawn, DRC clean and LVS matched (signoff/int1.toml) |
-| Extracted netlist | made by `signoff` from the layout on every run (capacitance only), under build/signoff/*/netlists/ | int1 and ota1 simulate extracted in every configuration; every other block is schematic |
+| Extracted netlist | made by `signoff` from the layout on every run (capacitance only), under build/signoff/*/netlists/ | int1 and ota1 simulate extracted in every configuration, and every other block as its schematic |
 | Layout picture | doc/int1_layout.png, made by `make picture` (layout/picture.py) | current |
 | Real-number model | none | not built yet |
 | Decimator RTL and flow | none | not built yet |
@@ -81,7 +81,7 @@ At the six crossed corners of signoff/crossed.toml (same CI run) every OTA gain,
 
 The modulator bench runs gear integration at reltol 1e-4 with the default trtol of 7, a 20 ns step limit and device bypass. Every looser step control that was tried let a latch flip or made wrong comparator decisions (doc/failures.md, Modulator bench), and the bench counts both (rows decision_errors and retime_errors). Most of its time points fall in the 20 ns after each clock edge, about 500 a clock.
 
-In the clean-clone run of `.ci/run` on commit 81cbe20 (empty HOME, 8 cores, the three configurations side by side) the whole CI took 46 minutes (2754 s), against the 30 minutes that CI aims at, and stands in signoff/pending as ci-time. Each of the six modulator transients on the extracted int1 took 31 to 35 CPU minutes (1865 to 2084 s) with the other runs going, and together they used 11800 of the 17900 CPU seconds of all ngspice runs, read from the process list every 5 s. The transients ran from the first minute to the last, so they set the wall time. signoff/int1.toml took 12 minutes and signoff/crossed.toml 17.
+In the clean-clone run of `.ci/run` on commit 81cbe20 (empty HOME, 8 cores, the three configurations side by side) the whole CI took 46 minutes (2754 s), against the 30 minutes that CI aims at, and stands in signoff/pending as ci-time. Each of the six modulator transients on the extracted int1 took 31 to 35 CPU minutes (1865 to 2084 s) with the other runs going, and together they used 11800 of the 17900 CPU seconds of all ngspice runs, read from the process list every 5 s. The transients ran from the first minute to the last, so they set the wall time. signoff/int1.toml took 12 minutes and signoff/crossed.toml 17. The clean-clone CI on commit ff802ca, which changes only int1's crossing in signoff/crossed.toml and documents, passed in 41 minutes (2474 s) on the same machine, with the same verdicts.
 
 Two causes add up. The extracted int1 costs more to simulate than its schematic. 40-clock copies of the modulator deck at typical, run by hand side by side outside signoff, took 333 CPU seconds with the extracted int1 and 305 with the schematic. With the 569 wiring capacitors taken out of the extracted netlist the copy took 304 s, and with ota1's parallel fingers merged into single devices 348 s, so the capacitors make the difference and the fingers do not. The machine of this run was also slower than that of the run on ee54ce4: the schematic modulator at typical took 1608 CPU seconds with at most five runs going, against 1316 to 1446 s in the loaded CI run on ee54ce4. On two cores the run was not repeated. The run on ee54ce4 under `taskset -c 0,1` took 91 minutes (5467 s), and scaled by the CPU time of all ngspice runs (17900 against 12300 s) this run would take about 130 minutes, over CI's 120-minute limit. The clock generator, with 160 transistors the largest block of the modulator and the source of about ten bursts of short time steps a clock, is where the time can come from.
 

@@ -36,11 +36,11 @@ int1 and ota1 are drawn, and every bench that holds them simulates their extract
 | int1 settling error at the end of p1 on the worst step, every crossing | at most 0.1 % | 0.0042 % | ff_1v62_85c | 0.00030 to 0.0042 % | extracted | met | make crossed, 81cbe20 |
 | INT2 summing-node common mode from vcmi after reset, every crossing | at most 20 mV | 0.973 mV | ff_1v98_m40c | 0.067 to 0.973 mV | schematic | met | make crossed, 81cbe20 |
 | Adder summing-node common mode from vcmi after reset, every crossing | at most 20 mV | 11.12 mV | ff_rc_high | 4.33 to 11.12 mV | schematic | met | make crossed, 81cbe20 |
-| int1 settling error at the end of p1 on the worst step, CI's crossing | at most 0.1 % | 0.0041 % | tt_1v98_25c | 0.0041 to 0.0041 % | extracted | met | CI, 81cbe20 |
+| int1 settling error at the end of p1 on the worst step, CI's crossing | at most 0.1 % | 0.0042 % | ff_1v62_85c | 0.0042 to 0.0042 % | extracted | met | CI, ff802ca |
 | INT2 summing-node common mode from vcmi after reset, ff_1v98_m40c, tt_1v98_25c and ff_rc_high | at most 20 mV | 0.973 mV | ff_1v98_m40c | 0.557 to 0.973 mV | schematic | met | CI, 81cbe20 |
 | Adder summing-node common mode from vcmi after reset, ff_1v98_m40c, tt_1v98_25c and ff_rc_high | at most 20 mV | 11.12 mV | ff_rc_high | 7.95 to 11.12 mV | schematic | met | CI, 81cbe20 |
 
-The CI run on 81cbe20 still ran int1's settling at tt, 1.98 V, which the later commit moves to ff, 1.62 V and 85 C. signoff's own table for this kind-models configuration marks every row "on the schematic", also where the bench holds the extracted int1 or ota1.
+The CI run on 81cbe20 still ran int1's settling at tt, 1.98 V, where it read 0.0041 %. From commit ff802ca CI runs it at ff, 1.62 V and 85 C. signoff's own table for this kind-models configuration marks every row "on the schematic", also where the bench holds the extracted int1 or ota1.
 
 ota1's range is short at both hot corners at 1.62 V. There the bias cell gives about the typical current or more, the sinks and top sources need larger saturation voltages, and 1.62 V leaves nothing for them. ota2 and ota_sum miss by 5 mV at ff, 1.62 V and 85 C, where the vcp diode does not follow the fast corner's 1.56 times current. These rows stand in signoff/pending with their figures. At -6 dBFS y1 needs about 0.36 V a side and y2 about 0.25 V, so ota1 at ff, 1.62 V and 85 C cannot carry a full-band -6 dBFS tone linearly, while the settled excursions of the DC runs below stay within its range.
 
