@@ -18,15 +18,12 @@ bench: layout
 layout: $(LAYOUT)/int1.gds
 
 # magic carries on after an error in a script, so a layout counts only once its gds is written
-$(LAYOUT)/ota1.gds: layout/ota1.tcl
+$(LAYOUT)/%.gds: layout/%.tcl
 	@mkdir -p $(LAYOUT) && rm -f $@
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ota1.tcl < /dev/null > $(LAYOUT)/ota1.log 2>&1
-	@test -s $@ || { tail -20 $(LAYOUT)/ota1.log; exit 1; }
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(LAYOUT)/$*.log 2>&1
+	@test -s $@ || { tail -20 $(LAYOUT)/$*.log; exit 1; }
 
-$(LAYOUT)/int1.gds: layout/int1.tcl $(LAYOUT)/ota1.gds
-	@rm -f $@
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl < /dev/null > $(LAYOUT)/int1.log 2>&1
-	@test -s $@ || { tail -20 $(LAYOUT)/int1.log; exit 1; }
+$(LAYOUT)/int1.gds: $(LAYOUT)/ota1.gds
 
 # the committed picture of the drawn int1, through the klayout module of PYTHON_EXE
 picture: $(LAYOUT)/int1.gds

@@ -166,7 +166,7 @@ comparator
 
 ![int1 as drawn](doc/int1_layout.png)
 
-int1 is drawn in Magic by layout/int1.tcl, with ota1 as its own cell from layout/ota1.tcl, both placing the kit's device generators (`make layout` writes build/layout/). int1 is 146.0 x 240.6 um (35,120 um2), of which ota1 is 138.0 x 88.4 um (12,202 um2). From the bottom up it holds ota1 on a lower bus of supplies and phases, an upper bus joined to it at the left edge, one row of switches, a routing channel and the capacitor array. The top-plate nets (tp, tn, sump, sumn) run on metal4 nearest the array, and no phase line runs in the channel. Every port is labelled on metal at the left edge, except y1p and y1n, which leave at the right.
+int1 is drawn in Magic by layout/int1.tcl, with ota1 as its own cell from layout/ota1.tcl, both placing the kit's device generators (`make layout` writes build/layout/). int1 is 146.0 x 240.6 um (35,120 um2), of which ota1 is 138.0 x 88.4 um (12,202 um2), as signoff printed them (int1.area_um2, ota1.area_um2) in the clean-clone CI run on commit 81cbe20. From the bottom up it holds ota1 on a lower bus of supplies and phases, an upper bus joined to it at the left edge, one row of switches, a routing channel and the capacitor array. The top-plate nets (tp, tn, sump, sumn) run on metal4 nearest the array, and no phase line runs in the channel. Every port is labelled on metal at the left edge, except y1p and y1n, which leave at the right.
 
 Cs1 and Ci1 are one array of 250 fF units (11.03 um squares) in a ring of dummies, whose plates are both tied to vss. The map reads the same turned through 180 degrees, so the centroids of all four groups fall on the array's centre (a = Cs1 p, b = Cs1 n, c = Ci1 p, d = Ci1 n, X = dummy, top row first):
 
@@ -205,7 +205,7 @@ signoff/int1.toml checks both cells in the kit's KLayout deck and Magic's full r
 
 The schematic gave 63.74 dB, 22.51 MHz, 80.5 and 68.0 degrees at slow (CI on ee54ce4). The hold-phase margin comes out a little higher extracted, probably because drains shared between fingers have less junction area than the schematic gives, and the bandwidth about 2.4 % lower.
 
-The extraction gives int1 2572 fF of wiring capacitance (int1.wiring_fF), of which ota1 holds 1101 fF, most of it on vdd and vss. In ota1 the folding nodes fp and fn carry 39 and 41 fF, sp and sn 70 and 65 fF, and the outputs 59 and 57 fF. Each summing node of int1 carries about 113 fF beyond its MIM units, against the 60 fF that the schematic had estimated, and the routing channels couple sump to sumn by 41 fF and y1p to y1n by 54 fF. Magic also counts about 11.6 fF between the plates of every MIM unit, from metal4 over metal3 inside the capacitor, on top of the device. That adds 4.6 % to Cs1 and Ci1 alike, so their ratio holds. These per-net figures were read from the extracted netlists of a run on the same layout.
+The extraction gives int1 2572 fF of wiring capacitance (int1.wiring_fF), of which ota1 holds 1101 fF, most of it on vdd and vss. In ota1 the folding nodes fp and fn carry 39 and 41 fF, sp and sn 70 and 65 fF, and the outputs 59 and 57 fF. Each summing node of int1 carries about 113 fF beyond its MIM units, against the 60 fF that the schematic had estimated, and the routing channels couple sump to sumn by 41 fF and y1p to y1n by 54 fF. Magic also counts about 11.6 fF between the plates of every MIM unit, from metal4 over metal3 inside the capacitor, on top of the device. That adds 4.6 % to Cs1 and Ci1 alike, so their ratio holds. The wiring totals are signoff's (int1.wiring_fF, ota1.wiring_fF, CI run on 81cbe20). The per-net figures were read from the extracted netlists of by-hand `signoff run` passes of scratch configurations on the same layout, made while it was drawn.
 
 ## Benches
 
