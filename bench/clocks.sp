@@ -23,13 +23,12 @@ rbitb bitbsrc bitb 1k
 cbit bit vss 10f
 cbitb bitb vss 10f
 
-xdut vddgen vss clk reset bit bitb p1 p1b p1a p1ab p2 p2b p2a p2ab dacp dacpb dacn dacnb rst rstb dout clockgen
+xdut vddgen vss clk reset bit bitb p1 p1b p1a p2 p2b p2a p2ab dacp dacpb dacn dacnb rst rstb dout clockgen
 
 * switch gates and wire on every output
 cp1 p1 vss 200f
 cp1b p1b vss 200f
 cp1a p1a vss 200f
-cp1ab p1ab vss 200f
 cp2 p2 vss 200f
 cp2b p2b vss 200f
 cp2a p2a vss 200f
@@ -43,7 +42,7 @@ crstb rstb vss 200f
 cdout dout vss 50f
 
 .control
-save clk rst p1 p1b p1a p1ab p2 p2b p2a p2ab dacp dacpb dacn dacnb dout i(vsense)
+save clk rst p1 p1b p1a p2 p2b p2a p2ab dacp dacpb dacn dacnb dout i(vsense)
 tran 0.5n 2.74u
 let period = 390.625e-9
 let vmid = 0.5*vecmax(v(clk))
@@ -88,7 +87,7 @@ let errors = errors + (last_dout gt vmid) + (rst_on lt vmid) + (rst_off gt vmid)
 
 * fifth clock with dacp, sixth with dacn
 let tstart = 4.9*period
-foreach n p1 p1b p1a p1ab p2 p2b p2a p2ab dacp dacpb
+foreach n p1 p1b p1a p2 p2b p2a p2ab dacp dacpb
   meas tran r5_$n when v($n)=$&vmid rise=1 td=$&tstart
   meas tran f5_$n when v($n)=$&vmid fall=1 td=$&tstart
 end
@@ -98,21 +97,24 @@ foreach n dacn dacnb
   meas tran f6_$n when v($n)=$&vmid fall=1 td=$&tstart
 end
 
-* transmission gate gaps, from the last line turning one phase off to the first turning the other on
+* gaps, from the last line turning one phase off to the first turning the other on
 let p2off = max(f5_p2, r5_p2b)
-let p1on = min(r5_p1, f5_p1b)
+let p1on = min(min(r5_p1, f5_p1b), min(r5_p1a, r5_dacp))
 let p1off = max(max(f5_p1, r5_p1b), max(f5_dacp, r5_dacpb))
-let p2on = min(r5_p2, f5_p2b)
+let p2on = min(min(r5_p2, f5_p2b), min(r5_p2a, f5_p2ab))
 let gap21 = p1on - p2off
 let gap12 = p2on - p1off
 let gap = min(gap12, gap21)*1e9
-let advance = min(f5_p1 - f5_p1a, f5_p2 - f5_p2a)*1e9
+
+* advance, from p1a or p2a falling to the first line of the same phase turning off
+let p1first = min(min(f5_p1, r5_p1b), min(f5_dacp, r5_dacpb))
+let p2first = min(f5_p2, r5_p2b)
+let advance = min(p1first - f5_p1a, p2first - f5_p2a)*1e9
 let align = max(abs(r5_p1a - r5_p1), abs(r5_p2a - r5_p2))*1e9
 
 * complement skew
 let skew = 0
 let skew = max(skew, max(abs(r5_p1 - f5_p1b), abs(f5_p1 - r5_p1b)))
-let skew = max(skew, max(abs(r5_p1a - f5_p1ab), abs(f5_p1a - r5_p1ab)))
 let skew = max(skew, max(abs(r5_p2 - f5_p2b), abs(f5_p2 - r5_p2b)))
 let skew = max(skew, max(abs(r5_p2a - f5_p2ab), abs(f5_p2a - r5_p2ab)))
 let skew = max(skew, max(abs(r5_dacp - f5_dacpb), abs(f5_dacp - r5_dacpb)))
@@ -122,7 +124,7 @@ let skew = skew*1e9
 * slowest 10 to 90 percent edge on a phase line
 let tstart = 4.9*period
 let edge = 0
-foreach n p1 p1b p1a p1ab p2 p2b p2a p2ab dacp dacpb
+foreach n p1 p1b p1a p2 p2b p2a p2ab dacp dacpb
   meas tran tr_$n trig v($n) val=$&vlow rise=1 td=$&tstart targ v($n) val=$&vhigh rise=1 td=$&tstart
   meas tran tf_$n trig v($n) val=$&vhigh fall=1 td=$&tstart targ v($n) val=$&vlow fall=1 td=$&tstart
   let edge = max(edge, max(tr_$n, tf_$n))

@@ -17,11 +17,10 @@ vreset resetsrc 0 pwl(0 0 {0.25*period} 0 {0.25*period+2n} {vdd} {1.25*period} {
 rreset resetsrc reset 1k
 
 * clock generator and its loads
-xclk vdd vss clk reset bit bitb p1 p1b p1a p1ab p2 p2b p2a p2ab dacp dacpb dacn dacnb rst rstb dout clockgen
+xclk vdd vss clk reset bit bitb p1 p1b p1a p2 p2b p2a p2ab dacp dacpb dacn dacnb rst rstb dout clockgen
 cp1 p1 vss 200f
 cp1b p1b vss 200f
 cp1a p1a vss 200f
-cp1ab p1ab vss 200f
 cp2 p2 vss 200f
 cp2b p2b vss 200f
 cp2a p2a vss 200f
@@ -61,7 +60,7 @@ cbit bit vss 10f
 cbitb bitb vss 10f
 
 .control
-save clk p2a bit bitb wp wn i(vsense)
+save clk p1 p2a bit bitb wp wn i(vsense)
 tran 0.5n 2.4u
 let period = 390.625e-9
 let vmid = 0.5*vecmax(v(clk))
@@ -84,8 +83,9 @@ let wrong = wrong + (bit_4 gt vmid) + (bitb_4 lt vmid)
 let wrong = wrong + (bit_5 lt vmid) + (bitb_5 gt vmid)
 let wrong = wrong + (bit_6 gt vmid) + (bitb_6 lt vmid)
 
-* decision delay, p2a falling to the later of bit and bitb
+* decision delay, p2a falling to the later of bit and bitb, and its margin to p1 rising
 let delay = 0
+let margin = period
 if wrong = 0
   foreach k 3 5
     let tstart = $k*period-10e-9
@@ -93,6 +93,8 @@ if wrong = 0
     meas tran bitcross_$k when v(bit)=$&vmid rise=1 td=$&tstart
     meas tran bitbcross_$k when v(bitb)=$&vmid fall=1 td=$&tstart
     let delay = max(delay, max(bitcross_$k, bitbcross_$k) - edge_$k)
+    meas tran p1on_$k when v(p1)=$&vmid rise=1 td=$&tstart
+    let margin = min(margin, p1on_$k - max(bitcross_$k, bitbcross_$k))
   end
   foreach k 4 6
     let tstart = $k*period-10e-9
@@ -100,8 +102,11 @@ if wrong = 0
     meas tran bitcross_$k when v(bit)=$&vmid fall=1 td=$&tstart
     meas tran bitbcross_$k when v(bitb)=$&vmid rise=1 td=$&tstart
     let delay = max(delay, max(bitcross_$k, bitbcross_$k) - edge_$k)
+    meas tran p1on_$k when v(p1)=$&vmid rise=1 td=$&tstart
+    let margin = min(margin, p1on_$k - max(bitcross_$k, bitbcross_$k))
   end
   let delay = delay*1e9
+  let margin = margin*1e9
 end
 
 * average over three whole clocks after reset
@@ -114,6 +119,7 @@ echo "wrong_decisions = $&wrong"
 echo "reset_errors = $&reset_errors"
 if wrong = 0
   echo "delay_ns = $&delay"
+  echo "margin_ns = $&margin"
 end
 echo "supply_ua = $&supply"
 .endc

@@ -43,7 +43,7 @@ cbitb bitb 0 10f
 
 xbias vdd 0 ib1 ib2 ibs ibc bias
 xref vdd 0 vcm vcmi refgen
-xclk vdd 0 clk reset bit bitb p1 p1b p1a p1ab p2 p2b p2a p2ab dacp dacpb dacn dacnb rst rstb dout clockgen
+xclk vdd 0 clk reset bit bitb p1 p1b p1a p2 p2b p2a p2ab dacp dacpb dacn dacnb rst rstb dout clockgen
 vibc ibc 0 0
 
 * int1 with its next stages as load: int2 samples y1 in p2, the adder's c1 in p1

@@ -28,7 +28,7 @@ run uns un 200
 
 xbias vdd 0 vdd ib2 ibs ibc bias
 xref vdd 0 vcm vcmi refgen
-xclk vdd 0 clk reset bit bitb p1 p1b p1a p1ab p2 p2b p2a p2ab dacp dacpb dacn dacnb rst rstb dout clockgen
+xclk vdd 0 clk reset bit bitb p1 p1b p1a p2 p2b p2a p2ab dacp dacpb dacn dacnb rst rstb dout clockgen
 xint2 vdd 0 y1p y1n p1 p1b p1a p2 p2b p2a rst rstb vcm vcmi ib2 y2p y2n int2
 xadd vdd 0 up un y1p y1n y2p y2n p1 p1b p1a p2 p2b rst rstb vcm vcmi ibs wp wn adder
 xcmp vdd 0 wp wn p2a p2ab rst ibc bit bitb comparator

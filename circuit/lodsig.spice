@@ -2,7 +2,7 @@
 
 xbias vdd vss ib1 ib2 ibs ibc bias
 xref vdd vss vcm vcmi refgen
-xclk vdd vss clk reset bit bitb p1 p1b p1a p1ab p2 p2b p2a p2ab dacp dacpb dacn dacnb rst rstb dout clockgen
+xclk vdd vss clk reset bit bitb p1 p1b p1a p2 p2b p2a p2ab dacp dacpb dacn dacnb rst rstb dout clockgen
 
 xint1 vdd vss inp inn refp refn y2p y2n p1 p1b p1a p2 p2b p2a dacp dacpb dacn dacnb rst rstb vcm vcmi ib1 y1p y1n int1
 xint2 vdd vss y1p y1n p1 p1b p1a p2 p2b p2a rst rstb vcm vcmi ib2 y2p y2n int2
