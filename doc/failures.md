@@ -47,6 +47,11 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 - The complements lagged their phases by 0.29 ns at typical and 0.67 ns at the slow corner, because inv_4 rises about half as fast as it falls and the DAC complements came through a weak nor3_1. The drivers are clkinv_4 and the gates nor3_2 and nor2_2.
 - The comparator decided wrongly at +1 mV at typical. The NAND SR latch sat directly on the StrongARM outputs, and the input capacitance of a NAND depends on the state that the latch holds, which outweighed the 4 mV from the preamplifier. Equal buf_1 buffers now isolate both outputs.
 - Released about 1 ns after the falling clock edge, a reset gating the latch tail let the latch decide in the non-overlap gap and flip bit while p1 was still high, which would pulse a DAC drive. A hold latch (a21oi_1 and inv_1) releases the local reset only while p2ab is low.
+- The first two-tap delay line charged its MIM ramps through w=1 l=1 pfets and discharged them through w=0.42 l=1 nfets. The rising ramps took two to three times as long as the falling ones, so the gap after p1 fell was 11.2 ns at typical and 22.5 ns at the slow corner against 5.4 and 8.0 ns after p2 fell (clocks deck). The pfets are now 2.8 um wide, and both gaps read 2.9 to 3.1 ns at ff, 1.98 V and -40 C.
+- With 4 um series pfets in the NOR2 drivers and 6 um in the NOR4 DAC drivers, p1 rose 0.72 ns after p1b fell and dacp 1.08 ns after dacpb at the slow corner, against the 0.5 ns allowed. The pfets are now 6 and 11 um, the NAND pfets 3 um, and c1b and c2b come from inverters of twice the strength, which leaves at most 0.32 ns at any locked or crossed corner.
+- Flops with a weak keeper in place of the clocked feedback (w=0.42 l=1 inverters) saved four transistors each, but at the slow corner the pass gates could not overturn the keeper, so dout never took a one and rst was never released (logic_errors = 2 in the clocks deck). The clocked feedback stays.
+- Taking c1b and c2b from ramps of their own, so that each tap and its complement switch at one instant, put the rising ramp against the falling one and skewed the phases against their complements by 1.5 ns at typical and 4.2 ns at ss, 1.62 V and 85 C. It also cost 10 % more accepted time points and 7 % more iterations in a 14-clock copy of the modulator deck at typical. The complements come from inverters on the taps.
+- A design copy of the modulator deck ran on the previous clock generator after circuit/clockgen.spice was replaced a few seconds after `signoff sim` started, because the run folder takes its cells some seconds into the run. Profile runs of different circuits now run from separate copies of the project.
 
 ## Start-up bench
 
@@ -70,7 +75,7 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 - With trapezoidal integration the StrongARM's tail node, which floats while the latch resets, was left at 3.0 V after the reset edge. At the next evaluation the input devices first conducted backwards, and the comparator decided wrongly for inputs of -0.09 to -0.28 V. Gear integration keeps that node at 1.5 V or below and every decision was right.
 - With gear and a 2 ns maximum step the dout flop fell to the new bit and returned to the old one 6 ns later in one clock of 192, which moved the sinc2 mean by 2.1 % of full scale. With a 1 ns step dout follows the comparator in every clock.
 - At a reltol of 1e-3 the comparator's SR latch and the dout flop, both kit cells whose internal nodes carry no junction capacitance, flipped together within one time step in clocks 11 and 35 of the tt run at -0.5, with both before and after the step settled. The same run at a reltol of 1e-4 gave no error. The deck now keeps the configuration's reltol of 1e-4 with a 5 ns step limit, and the modulator bench compares dout with the decision held in each p1 (row retime_errors).
-- With 1 ns steps at a reltol of 1e-3 one transient took 7 CPU minutes with six running side by side. At a reltol of 1e-4 with 5 ns steps it took 22 CPU minutes at typical and more than 52 at the slow and fast corners in the loaded CI run, and that CI run failed its time.
+- With 1 ns steps at a reltol of 1e-3 one transient took 7 CPU minutes with six running side by side. At a reltol of 1e-4 with 5 ns steps it took 22 CPU minutes at typical and more than 52 at the slow and fast corners in that CI run, which failed its time.
 - Looser step control was tried on 36-clock runs of the modulator bench at tt, slow and fast, with a count of decisions made against a comparator input more than 3 mV from the threshold (the reference, gear at reltol 1e-4, made none). Trapezoidal integration at reltol 1e-3 cost half as much but drove the StrongARM's floating tail node to 3.1 V at tt and 3.8 V at fast and made up to 9 wrong decisions in 36 clocks at tt and 43 in 88 clocks at fast, and 7 and 15 with the damping option xmu = 0.49. Gear at reltol 1e-3 made wrong decisions at slow (w = -0.20 V) and fast, and still did with a 1 fF shunt on every node (option cshunt); with that shunt the run at tt did not get past its transient operating point, and with 5 fF the operating point failed. Gear at reltol 1e-4 with trtol 70, and over the whole 192 clocks with trtol 30 and bypass, let the latch regenerate inside one 0.23 ns step, so that it decided against inputs of up to 0.15 V and dout missed its bit twice at slow. The cause is the same in each case: the latch's and the kit cells' nodes hold charges below the charge tolerance, so only a tight step control resolves their regeneration. Gear at reltol 1e-4 and trtol 7 stays. Device bypass (option bypass = 1) cut the CPU time of a 36-clock run by about a fifth at tt and slow, but the whole runs with it took 42 CPU minutes at tt and +0.4 and more than 75 at both fast levels, against about 30 at slow, so it was taken out again. A 20 ns step limit in place of 5 ns cut the time points by 7 % and stays, and the bench counts wrong decisions against inputs over 20 mV (row decision_errors).
 - The clock generator and the comparator's SR latch were rebuilt from hand-written gates (finding 25 of the design review). With the new clock generator but the kit's cells still in the SR latch, the modulator at slow and +0.4 (`signoff sim` of the schematic) gave one retime error, in clock 38, at reltol 1e-4. With the SR latch hand-written as well the same run gave none, and neither did the runs at fast.
 - On the hand-written circuit, 40-clock copies of the modulator deck at slow and fast (schematic, run by hand outside signoff) still made errors at looser step control. At reltol 1e-3 the StrongARM latch, holding its decision, flipped to the other state within one 1 ns step 15 ns after the clock edge, where p1 rises at the slow corner (a decision against w = -0.155 V). At reltol 3e-4 two dout bits were lost at slow, and at reltol 1e-3 with chgtol 1e-15 one, while chgtol 1e-16 cost more than reltol 1e-4. Reltol 1e-3 with trtol 0.7, which keeps the step control of reltol 1e-4, took as long as reltol 1e-4. abstol 1e-10 or 1e-9 and maxord 3 changed the iteration count by less than 3 %.
