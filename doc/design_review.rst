@@ -136,7 +136,7 @@ The first transistor cut was read as a designer would read it, its benches were 
      - The bench loads the bias cell with the OTAs and the comparator and measures 28 branches. The OTA mirrors and tails and the comparator's bias pair are three times longer.
      - startup bench (rows startup_time and startup_stuck) at every corner and ramp, and at the crossed corners
    * - 22
-     - CI had no time margin. On a quiet machine a clean-clone CI passed in 29 minutes with each modulator transient near 28 CPU minutes, and on a loaded machine every transient timed out.
+     - CI had no time margin. A clean-clone CI passed in 29 minutes with each modulator transient near 28 CPU minutes, and in another run every transient timed out.
      - high
      - The modulator transient saves only the vectors its figures need and runs gear at reltol 1e-4 and trtol 7 with a 20 ns step limit, the loosest step control that kept every comparator decision right (trapezoidal integration, reltol 1e-3, trtol 30 and 70 and device bypass were tried and failed, doc/failures.md); row decision_errors guards it. With the hand-written clock generator and SR latch (finding 25) and device bypass a transient costs 22 to 24 CPU minutes in CI. The short benches were made leaner, the ota1_swing DC sweep, which the simulator's HSPICE mode solved point by point from a fresh operating point, became a transient ramp, and the crossed int1 and common-mode transients run in CI at their worst crossings only, with every crossing in `make crossed`. The clean-clone CI on commit ee54ce4 took 29 minutes on 8 cores and 91 minutes restricted to two cores. With int1 drawn and simulated extracted the clean-clone CI on commit 81cbe20 took 46 minutes on 8 cores (41 on commit ff802ca), its transients 31 to 35 CPU minutes each, and this finding is open again (pending row ci-time).
      - CI wall time and one transient's CPU time, recorded in the README
@@ -155,3 +155,73 @@ The first transistor cut was read as a designer would read it, its benches were 
      - high
      - Both are hand-written gates on the kit's devices with junction areas, in the same topology: MIM-loaded inverters set the advance and the gap, the DAC drives decode bit and bitb, and the reset synchroniser and the dout flop are static flops with clocked feedback. The clock generator has 160 transistors. Two 40-clock copies of the modulator deck at typical (schematic, run by hand outside signoff, side by side) took 248 CPU seconds with the new gates and 315 with the cells, with the same number of time points.
      - clocks and comparator design decks at the locked and the crossed corners (gap at least 3.08 ns, advance at least 1.76 ns, no logic or decision error), and the modulator's rows retime_errors and decision_errors
+
+Review of the drawn first integrator
+------------------------------------
+
+The drawn and extracted int1 was read as a designer would read it (the layout picture, the extracted netlists pair by pair and the run folders), a clean-clone CI was run on 8 cores and under ``taskset -c 0,1``, and the modulator deck was profiled. Each finding below is a repair with its own test or run. The findings on the real-number model and the power at every corner are not built yet and are listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - CI no longer fit a two-core machine. The clean-clone CI of commit 4d99aa1 took 37.6 minutes on 8 cores and 124.3 minutes under ``taskset -c 0,1``, over CI's limit of 120 minutes, with 14170 ngspice CPU seconds, before the model, the decimator and the flow are added.
+     - high
+     - A run-time budget: one modulator transient 16 CPU minutes at typical and 18 at any corner, every other run 55 CPU minutes together, the whole CI 75 minutes on two CPUs before the model and logic and 95 with them, and 25 minutes on 8 cores. The clock generator was rebuilt for simulation cost (finding 27).
+     - the clean-clone CI on 8 cores and under ``taskset -c 0,1``, and the run-time table of the README. The clean-clone CI of commit eee8eb7 passed under ``taskset -c 0,1`` in 84.7 minutes, within 120 and 95 but over the 75 that the budget sets before the model and logic, with the modulator transients at 11.6 to 19.5 CPU minutes. The budget is missed after three recorded attempts and stands in signoff/pending as ci-time.
+   * - 27
+     - The clock generator cost three quarters of every clocked transient. A 35-clock copy of the modulator deck at typical took 286 CPU seconds (17746 accepted and 7194 rejected time points, 97570 iterations) with the 160-transistor clock generator and 69 with ideal phase sources in a profiling run. Four MIM-loaded ramps and about ten separate edges a clock forced the short steps.
+     - high
+     - One delay line with two taps serves both clock edges: c1 trails the clock by the advance and c2 trails c1 by the gap, each an inverter charging a MIM capacitor and a restoring inverter. Every phase line and DAC drive is one NAND or NOR from the taps, so each clock edge has three switching instants and p1 rises with p1a on c2. p1ab, which no block used, is gone. 132 transistors and two MIM capacitors. Ideal sources stand nowhere in the clock generator or the benches.
+     - clocks deck at every locked and crossed corner as project rows clock_gap, clock_advance, clock_skew, clock_logic and reset_edges, the comparator's decision margin to p1 (row decision_margin), a planted fault that decodes p1a from the advance tap (caught by clock_gap), the profile pair in the run-time attempts record (iterations 97564 against 76914), and the modulator's CPU in the run-time table
+   * - 28
+     - The extracted int1 is not mirror-symmetric. Cs1's bottom plate bp couples 29.4 fF to y1n while bn couples 8.5 fF to y1p, sumn couples 19.2 fF to tp while sump couples 9.0 fF to tn, and ota1's sp and sn carry 69.6 and 64.7 fF. Unequal cross-couplings turn reference and common-mode steps into differential error, which a chopped first integrator would not cancel.
+     - low
+     - When int1 is next drawn, the p and n halves are routed as mirror images and the extracted pair capacitances are tabled in the layout section. No change now.
+     - no run covers it yet. It waits for the next layout of int1.
+   * - 29
+     - The plan said that ngspice runs side by side slow each other about three times. They do not: the modulator transient took about 1620 CPU seconds with only its two runs going and 1575 to 1800 among 24 runs on 8 cores.
+     - low
+     - The README and the notes no longer say so, and every CPU time is read for each run from the process list.
+     - the run-time table of the README, whose CPU seconds are read from the process list every 5 s. On the machine of this revision the 35-clock profile copy of the modulator deck with the previous clock generator took 155 s alone and 159 s with two other copies going, but 417 CPU seconds with about 25 runs on the 8 cores, so the table's figures come from runs with nothing else on the machine.
+
+Review of the revised run-time plan
+-----------------------------------
+
+The revised plan and its work orders were given to one more reviewer who had no part in them, and each finding was checked against the measured figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - A 12 CPU-minute transient was out of reach. Ideal phases give 1.97 s a clock, the clock generator added 6.2 s a clock, and most of its devices are needed for its functions, so halving its extra steps gives about 18 minutes.
+     - high
+     - The budget is set from the bottom up (finding 26), and the first redesign was profiled before the rest was fixed.
+     - the profile pair and the attempts in the run-time attempts record, and the run-time table
+   * - 31
+     - The two-core ceiling had no margin and the stand-in was not shown to hold: an earlier run under ``taskset -c 0,1`` reported fewer wall seconds than its counted CPU time allows on two cores.
+     - high
+     - 95 minutes on two CPUs, which is 120 with a quarter to spare, and the run's total CPU time must be at most twice its wall time.
+     - the two-CPU run in the README with its wall time and its total CPU time: 84.7 minutes (5079 s) and 9984 CPU seconds, 1.97 times the wall time, on eee8eb7 with nothing else on the machine
+   * - 32
+     - "No slow capacitor-loaded ramps" and "few switching nodes" conflict at ff, 1.98 V and -40 C, where 3 ns of gap and advance take about 120 fast gate delays or a few slow nodes.
+     - high
+     - The profile is the measure. The clock generator keeps two slow nodes, each shared by both clock edges. Keepers that snapped the ramps to the rail once the tap had switched changed the iteration count of a 14-clock copy by +1 %, and taking each complement tap from a ramp of its own cost 7 % more iterations and skewed the phases by up to 4.2 ns, so neither was kept (design failures, clock generator).
+     - clocks deck rows at every locked and crossed corner, and the profile
+   * - 33
+     - "A tenth of its margin" let a cheaper bench move its figure three times, and the modulator could loosen its step control while error_pct moved ten grains.
+     - medium
+     - A cheaper bench gives its old figure within a tenth of that figure at every corner where it runs, and the modulator keeps error_pct within one 0.048 %FS step, its swings within 5 mV, and no decision or retime error.
+     - before-and-after runs at every locked and crossed corner, in the run-time attempts record: the clocks and comparator decks with a 5 ns step limit moved their timing figures by at most 0.006 ns and the decision delay and margin by at most 0.05 ns, and were kept. Device bypass moved int1_step from 0.00240 to 0.00431 % at fast and was not kept. The modulator deck's step control is unchanged.

@@ -36,13 +36,13 @@ The maximum stable input is 0.75 of full scale (DC, either sign). There the loop
 
 ## Results
 
-int1 and ota1 are drawn, and every bench that holds them simulates their extracted netlist (capacitance only), in every configuration. The Netlist column says which. "extracted" means that int1 or ota1 in the bench is the extracted layout and the blocks around them are schematics; "schematic" means that the bench holds neither. Unless the row says otherwise each figure was printed by `signoff run` through `.ci/run` on a clean clone of commit 81cbe20, with an empty HOME and the lock beside it, on 2026-12-21. signoff's own tables for signoff/lodsig.toml and signoff/crossed.toml (configurations of kind models) mark every figure "on the schematic", also where the run folder's netlist holds the extracted int1 or ota1. The worst corner is given where a row holds at several. Rows of the project's own are marked so, and every row still short stands in signoff/pending with its figure.
+int1 and ota1 are drawn, and every bench that holds them simulates their extracted netlist (capacitance only), in every configuration. The Netlist column says which. "extracted" means that int1 or ota1 in the bench is the extracted layout and the blocks around them are schematics; "schematic" means that the bench holds neither. Unless the row says otherwise each figure was printed by `signoff run` through `taskset -c 0,1 bash .ci/run` on a clean clone of commit eee8eb7, with an empty HOME and the lock beside it, on 2026-12-21. The rows without a clocked block gave exactly the figures of the clean-clone CI on commit 81cbe20, with the previous clock generator. signoff's own tables for signoff/lodsig.toml and signoff/crossed.toml (configurations of kind models) mark every figure "on the schematic", also where the run folder's netlist holds the extracted int1 or ota1. The worst corner is given where a row holds at several. Rows of the project's own are marked so, and every row still short stands in signoff/pending with its figure.
 
 | Row | Limit | Figure | Where | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|
-| DC error, typical (sinc2 mean of the last 128 of 192 bits) | at most 1 %FS | 0.048 %FS at -0.5 and at +0.4 | tt | modulator | extracted | met |
-| DC error, every corner | at most 2 %FS | 0.048 %FS (0.048 and 0.000 at slow, 0.000 at fast at both levels) | tt, slow | modulator | extracted | met |
-| Power without the bench reference and clock | at most 400 uW | 298.1 uW (293.7 uW on the schematic, CI on ee54ce4) | tt | modulator | extracted | met |
+| DC error, typical (sinc2 mean of the last 128 of 192 bits) | at most 1 %FS | 0.000 %FS at -0.5 and at +0.4 | tt | modulator | extracted | met |
+| DC error, every corner | at most 2 %FS | 0.048 %FS (0.048 and 0.000 at slow and at fast, 0.000 at tt) | slow, fast at -0.5 | modulator | extracted | met |
+| Power without the bench reference and clock | at most 400 uW | 290.8 uW (298.1 uW with the previous clock generator, CI on 81cbe20) | tt | modulator | extracted | met |
 | ota1 DC gain into its integrating load | at least 60 dB | 63.73 dB (schematic 63.74) | slow | ota1_loop | extracted | met, in signoff/lodsig.toml and signoff/int1.toml |
 | ota1 unity-gain bandwidth into that load | at least 8 MHz | 21.97 MHz (schematic 22.51) | slow | ota1_loop | extracted | met, in both |
 | ota1 phase margin into that load | at least 55 deg | 80.6 deg (schematic 80.5) | slow | ota1_loop | extracted | met, in both |
@@ -63,33 +63,78 @@ int1 and ota1 are drawn, and every bench that holds them simulates their extract
 | Decimator bench failures and unknown outputs after reset | 0 | no bench yet | | decimator | | pending |
 | Decimator flow: violations and slack at slow and fast | 0 violations, slack at least 0 | no flow yet | | flow | | pending |
 | int1 DRC and LVS (signoff/int1.toml) | no error, matched | clean in the kit's KLayout deck and Magic's rules, matched | | drc, lvs | layout | met |
-| int1 settling on the worst step (project) | at most 0.1 % | 0.0068 % (schematic 0.0081 %, CI on ee54ce4) | slow | int1_step, signoff/int1.toml | extracted | met |
+| int1 settling on the worst step (project) | at most 0.1 % | 0.0088 % (0.0068 % with the previous clock generator) | slow | int1_step, signoff/int1.toml | extracted | met |
 | Flicker weight of a slow ota1 input error (project) | 0.8 to 1.25 | 1.011 | tt | int1_weight | extracted ota1 | met |
 | ota1 output range a side (project) | at least 460 mV | 393.7 mV (516.8 mV at -40 C) | slow, 85 C | ota1_swing | extracted | unmet, pending |
 | ota2 and ota_sum output range a side (project) | at least 460 mV | 469.6 and 469.0 mV | slow, 85 C | swing | schematic | met |
-| INT2 and adder summing-node common mode after reset (project) | at most 20 mV | 0.86 and 13.1 mV | fast | int2_cm | schematic | met |
+| INT2 and adder summing-node common mode after reset (project) | at most 20 mV | 1.21 and 11.6 mV | fast | int2_cm | schematic | met |
+| Clock non-overlap gap and advance, 200 fF a line (project) | at least 2 and 1 ns | 3.01 and 1.89 ns | fast | clocks | schematic | met |
+| Clock complement skew (project) | at most 0.5 ns | 0.26 ns | slow | clocks | schematic | met |
+| Clock logic levels and reset on falling edges (project) | 0 errors, on the edge | 0, on the edge | every corner | clocks | schematic | met |
+| Comparator decision ahead of p1 (project) | at least 1 ns | 6.46 ns | fast | comparator | schematic | met |
 | Retime errors of dout and decisions against inputs over 20 mV (project) | 0 | 0 and 0 | every corner, both levels | modulator | extracted | met |
-| Settled y1 and y2 excursion from vcm (project) | at most 0.46 V | 0.34 and 0.21 V | fast, +0.4 | modulator | extracted | met |
+| Settled y1 and y2 excursion from vcm (project) | at most 0.46 V | 0.31 and 0.17 V | fast | modulator | extracted | met |
 
 The comparator's offset samples differ from those of the earlier schematic runs (mean 1.16 mV, sigma 4.85 mV), although the comparator is unchanged. The offset bench draws the mismatch of ota1 and the comparator in one run, and the extracted ota1 has more devices than its schematic, which presumably gives the comparator's devices other draws. This was not checked further.
 
-The offset figures come from the binary-search offset bench, which reads the comparator's trip point to 16 uV. The earlier ramp bench read it 0.1 to 1.1 mV high, by `signoff sim` runs of both benches on the same eight samples of the schematic (doc/failures.md). The adder's summing-node common mode at fast rose from 9.8 to 13.1 mV with the hand-written clock generator and the int2_cm bench at the configuration's reltol.
+The offset figures come from the binary-search offset bench, which reads the comparator's trip point to 16 uV. The earlier ramp bench read it 0.1 to 1.1 mV high, by `signoff sim` runs of both benches on the same eight samples of the schematic (doc/failures.md).
 
-At the six crossed corners of signoff/crossed.toml (same CI run) every OTA gain, bandwidth and phase-margin row and the start-up rows hold, ota1's on the extracted ota1. On the extracted int1, `make crossed` on the circuit of commit 81cbe20 read int1's settling at most 0.0042 % (ff, 1.62 V and 85 C, now CI's crossing for that row), the summing-node common mode at most 0.97 and 11.1 mV, and the whole modulator at three crossings at most 0.05 %FS with no retime or decision error. ota1's output range is short at the two hot corners at 1.62 V (321 mV a side at ff, 394 mV at ss, against 460 mV, extracted), and ota2's and ota_sum's by 5 mV at ff, 1.62 V and 85 C. doc/crossed.md holds the crossed figures with the schematic ones beside them, and doc/mismatch.md the eight-seed mismatch record of the modulator at slow and +0.4 on the schematic (at most 0.39 %FS, `make mismatch`, not repeated on the extracted int1).
+At the six crossed corners of signoff/crossed.toml (same CI run) every OTA gain, bandwidth and phase-margin row, the start-up rows and the clock generator's and comparator's rows hold, ota1's on the extracted ota1. On the extracted int1 and the two-tap clock generator, `make crossed` on the circuit of commit 9cd9088 read int1's settling at most 0.0048 % (ff, 1.62 V and 85 C, CI's crossing for that row), the summing-node common mode at most 1.36 and 9.8 mV, and the whole modulator at three crossings at most 0.05 %FS with no retime or decision error. ota1's output range is short at the two hot corners at 1.62 V (321 mV a side at ff, 394 mV at ss, against 460 mV, extracted), and ota2's and ota_sum's by 5 mV at ff, 1.62 V and 85 C. doc/crossed.md holds the crossed figures with those of the previous clock generator beside them, and doc/mismatch.md the eight-seed mismatch record of the modulator at slow and +0.4 (at most 0.44 %FS, `make mismatch` on 9cd9088, extracted int1).
 
 ## Run time
 
-The modulator bench runs gear integration at reltol 1e-4 with the default trtol of 7, a 20 ns step limit and device bypass. Every looser step control that was tried let a latch flip or made wrong comparator decisions (doc/failures.md, Modulator bench), and the bench counts both (rows decision_errors and retime_errors). Most of its time points fall in the 20 ns after each clock edge, about 500 a clock.
+The modulator bench runs gear integration at reltol 1e-4 with the default trtol of 7, a 20 ns step limit and device bypass. Every looser step control that was tried let a latch flip or made wrong comparator decisions (doc/failures.md, Modulator bench), and the bench counts both (rows decision_errors and retime_errors). Most of its time points fall in three bursts after each clock edge, one for each switching instant of the clock generator, about 430 a clock.
 
-In the clean-clone run of `.ci/run` on commit 81cbe20 (empty HOME, 8 cores, the three configurations side by side) the whole CI took 46 minutes (2754 s), against the 30 minutes that CI aims at, and stands in signoff/pending as ci-time. Each of the six modulator transients on the extracted int1 took 31 to 35 CPU minutes (1865 to 2084 s) with the other runs going, and together they used 11800 of the 17900 CPU seconds of all ngspice runs, read from the process list every 5 s. The transients ran from the first minute to the last, so they set the wall time. signoff/int1.toml took 12 minutes and signoff/crossed.toml 17. The clean-clone CI on commit ff802ca, which changes only int1's crossing in signoff/crossed.toml and documents, passed in 41 minutes (2474 s) on the same machine, with the same verdicts.
+CPU seconds of each run in the clean-clone CI of commit eee8eb7 under `taskset -c 0,1` (empty HOME, nothing else on the machine, 2026-12-21), read from the process list every 5 s, so runs shorter than 5 s may be missing or read low:
 
-Two causes add up. The extracted int1 costs more to simulate than its schematic. 40-clock copies of the modulator deck at typical, run by hand side by side outside signoff, took 333 CPU seconds with the extracted int1 and 305 with the schematic. With the 569 wiring capacitors taken out of the extracted netlist the copy took 304 s, and with ota1's parallel fingers merged into single devices 348 s, so the capacitors make the difference and the fingers do not. The machine of this run was also slower than that of the run on ee54ce4: the schematic modulator at typical took 1608 CPU seconds with at most five runs going, against 1316 to 1446 s in the loaded CI run on ee54ce4. On two cores the run was not repeated. The run on ee54ce4 under `taskset -c 0,1` took 91 minutes (5467 s), and scaled by the CPU time of all ngspice runs (17900 against 12300 s) this run would take about 130 minutes, over CI's 120-minute limit. The clock generator, with 160 transistors the largest block of the modulator and the source of about ten bursts of short time steps a clock, is where the time can come from.
+| Configuration | Bench | Runs seen | CPU seconds each | CPU seconds in all |
+|---|---|---|---|---|
+| lodsig | modulator | 6 | 695 to 1171 | 5502 |
+| lodsig | int2_cm | 3 | 218 to 231 | 678 |
+| crossed | int2_cm | 3 | 171 to 187 | 535 |
+| int1 | int1_step | 3 | 160 to 189 | 532 |
+| crossed | int1_step | 1 | 164 | 164 |
+| lodsig | offset | 30 | 2 to 23 | 531 |
+| crossed | ota1_loop | 6 | 46 to 82 | 330 |
+| int1 | ota1_loop | 3 | 49 to 84 | 186 |
+| lodsig | ota1_loop | 3 | 14 to 27 | 58 |
+| crossed | ota2_loop | 6 | 14 to 28 | 112 |
+| lodsig | ota2_loop | 3 | 4 to 9 | 18 |
+| crossed | sum_loop | 6 | 14 to 35 | 121 |
+| lodsig | sum_loop | 3 | 8 to 10 | 26 |
+| lodsig | swing | 6 | 15 to 26 | 130 |
+| crossed | swing | 6 | 15 to 26 | 116 |
+| crossed | comparator | 6 | 15 to 18 | 98 |
+| lodsig | comparator | 3 | 22 to 25 | 70 |
+| lodsig | int1_weight | 1 | 66 | 66 |
+| crossed | startup | 12 | 4 to 6 | 63 |
+| lodsig | startup | 7 | 0 to 2 | 6 |
+| crossed | clocks | 6 | 6 to 7 | 38 |
+| lodsig | clocks | 3 | 9 to 12 | 32 |
+| crossed | ota1_swing | 3 | 0 to 1 | 2 |
+| lodsig | noise | 1 | 2 | 2 |
+|  | faults (patched copies) | 12 |  | 75 |
+|  | Magic (layout, LVS, extraction) | 10 |  | 53 |
+|  | KLayout DRC | 1 |  | 32 |
+| | all | | | 9576 |
+
+The plan's budget and the figures of these runs:
+
+| Item | Budget | Figure | Status |
+|---|---|---|---|
+| One modulator transient at tt | 16 CPU minutes | 18.6 and 19.5 minutes (1114 and 1171 s), run beside the crossed and int1 configurations on the same two CPUs | missed |
+| One modulator transient at slow and fast | 18 CPU minutes | 14.9 and 15.2 minutes at slow, 11.6 and 12.0 at fast | met |
+| Every other run of CI together | 55 CPU minutes | 68 minutes (4074 s) | missed |
+| Whole CI on two CPUs | 75 minutes | 84.7 minutes (5079 s, rc 0), with 9984 CPU seconds, 1.97 times the wall time, so the confinement held | missed, within 95 and 120 |
+| Whole CI on 8 cores | 25 minutes | EIGHT_CORE | |
+
+CPU time on this machine depends on how many runs share it. A 35-clock copy of the modulator deck took about the same CPU time alone as with two other copies going, but 2.4 to 2.6 times as much with about 25 runs on the 8 cores, so the table's figures come from runs with nothing else on the machine. A clean-clone CI of commit 9cd9088 under `taskset -c 0,1`, with `make crossed` and `make mismatch` running on the other six cores, took 1412 to 1632 CPU seconds a modulator transient and was stopped after 110 minutes. The attempts at the budget, the profiles behind them and the variants that were tried are in doc/attempts/run_time.md. The budget is not met after three attempts, and ci-time stands in signoff/pending with these figures.
 
 ## Set-up
 
 The project needs these tools on the machine: `signoff`, the sign-off command that judges every row of the specification (its last line is the verdict, and only `SIGNOFF PASS` is signed off), ngspice, Magic with the SKY130 PDK under `PDK_ROOT` (which draws the layout, and which `signoff` uses with Netgen and KLayout for DRC, LVS and extraction), Python 3 and pytest. `.ci/run` installs pytest and make where they are missing. `make picture` also needs the klayout Python module of `PYTHON_EXE`.
 
-Run the modulator at the typical corner (both DC levels, about 30 CPU minutes a level on the extracted int1, so start it in the background):
+Run the modulator at the typical corner (both DC levels, about 19 CPU minutes a level on the extracted int1, so start it in the background):
 
     make modulator
 
@@ -113,7 +158,7 @@ Each block is one hand-written SPICE subcircuit in `circuit/`, on the kit's devi
 | adder | see the file | Direct-charge-transfer adder around ota_sum, 50 fF units |
 | ota1, ota2, ota_sum | vdd vss inp inn outp outn p1 p1b p2 p2b vcm ibias | PMOS-input folded cascode with switched-capacitor CMFB |
 | comparator | vdd vss wp wn p2a p2ab rst ibias bit bitb | lvt preamplifier, StrongARM latch, NAND SR latch of hand-written gates |
-| clockgen | see the file | Non-overlapping phases, advanced phases, DAC drives, reset synchroniser and dout flop, as hand-written gates and static flops with clocked feedback |
+| clockgen | vdd vss clk reset bit bitb p1 p1b p1a p2 p2b p2a p2ab dacp dacpb dacn dacnb rst rstb dout | One delay line with two taps, decoded into the phases and the DAC drives by one gate each, reset synchroniser and dout flop, as hand-written gates and static flops with clocked feedback |
 | sw_tg, sw_n | a b en (enb) | Transmission gate and NMOS switch leaf cells |
 
 Reset shorts each OTA's outputs together and its summing nodes together, and holds the summing nodes at vcmi.
@@ -161,6 +206,44 @@ comparator
 |---|---|---|---|---|---|---|
 | xm2 | preamplifier tail | nfet_01v8 | 12/3 | 3.33 | 21.6 | 70 |
 | xm3 | preamplifier input | nfet_01v8_lvt | 8/0.5 | 1.67 | 27.7 | 39 |
+
+### Clock generator
+
+The bench clock is buffered to ck and ckb and runs down one delay line with two taps, which serves both clock edges. c1 trails the clock by the advance and c2 trails c1 by the gap, each through a long-channel inverter charging a MIM capacitor and an inverter that restores the ramp. Every output is one gate from the taps, so each clock edge has three switching instants: the advanced phase falls on the clock, the other lines of that phase on c1, and every line of the next phase on c2.
+
+| Line | Gate | Rises when | Falls when |
+|---|---|---|---|
+| p1 | NOR(c1b, c2b) | c2 rises | c1 falls |
+| p1b | NAND(c1, c2) | c1 falls | c2 rises |
+| p1a | NOR(ckb, c2b) | c2 rises | clk falls |
+| p2 | NOR(c1, c2) | c2 falls | c1 rises |
+| p2b | NAND(c1b, c2b) | c1 rises | c2 falls |
+| p2a | NOR(ck, c2) | c2 falls | clk rises |
+| p2ab | NAND(ckb, c2b) | clk rises | c2 falls |
+| dacp, dacn | NOR(c1b, c2b, bitn, bitb), NOR(c1b, c2b, bitbn, bit) | with p1 | with p1 |
+| dacpb, dacnb | NAND(c1, c2, bit, bitbn), NAND(c1, c2, bitb, bitn) | with p1b | with p1b |
+
+The DAC drives decode both bit and bitb, so refp and refn are never joined while the SR latch changes. The reset synchroniser (two flops) and the dout flop are static flops with clocked feedback on the falling edge of ck. The block has 132 transistors and two MIM capacitors.
+
+| Device | Role | W/L (um) |
+|---|---|---|
+| xd1n, xd1p | advance ramp into an 8 x 8 um MIM | 0.42/1, 2.8/1 |
+| xd2n, xd2p | gap ramp into an 11 x 11 um MIM | 0.42/1, 2.8/1 |
+| xc1, xc2 | tap restorers | 1/0.15, 2/0.15 |
+| xc1b, xc2b | complement taps | 2/0.15, 4/0.15 |
+| p1, p1a, p2, p2a | NOR2 drivers | nfets 1/0.15, series pfets 6/0.15 |
+| p1b, p2b, p2ab | NAND2 drivers | series nfets 1.5/0.15, pfets 3/0.15 |
+| dacp, dacn | NOR4 drivers | nfets 1/0.15, series pfets 11/0.15 |
+| dacpb, dacnb | NAND4 drivers | series nfets 2.5/0.15, pfets 3/0.15 |
+| flops | static, clocked feedback | 0.42/0.15, 0.84/0.15 |
+
+Timing with 200 fF on every line, from the clocks and comparator rows of the CI run on eee8eb7 (schematic, both decks at a 5 ns step limit). The crossed corners are in doc/crossed.md, where the smallest gap is 2.92 ns and the smallest advance 1.84 ns, both at ff, 1.98 V and -40 C.
+
+| Corner | Non-overlap gap (ns) | Advance (ns) | Complement skew (ns) | Decision delay at 1 mV (ns) | Decision margin to p1 (ns) |
+|---|---|---|---|---|---|
+| tt | 4.80 | 2.97 | 0.19 | 0.60 | 8.44 |
+| slow | 8.07 | 5.03 | 0.26 | 1.14 | 12.12 |
+| fast | 3.01 | 1.89 | 0.20 | 0.43 | 6.46 |
 
 ## Layout
 
@@ -223,7 +306,9 @@ The benches are plain ngspice decks in `bench/`, run by `signoff` at the typical
 | startup | The bias cell loading the three OTAs and the comparator on supply ramps of 10 us, 100 us and 1 ms. ota1's inner branches are read from replicas of its bias devices driven by copies of the drawn nets, because its extracted devices are numbered | settle_us, stuck_branches over 28 branches |
 | noise | ota1 on the bias cell, .noise, plus sampled kT/C and OTA thermal noise | input_uvrms, an estimate |
 | offset | ota1 nulled by a servo for 20 clocks, and the comparator in an 11-step binary search for its trip point, 30 fixed-seed mismatch samples | ota1_mv, comparator_mv |
-| comparator, clocks, oppoint | Design decks for the comparator, the clock generator and the sizing tables | decision delay, non-overlap gap, advance, skew, operating points |
+| clocks | The clock generator with 200 fF on every line, a reset pulse and a bit pattern, 7 clocks | gap_ns, advance_ns, skew_ns, logic_errors, rst_on_falling_edge (project rows at every locked and crossed corner) |
+| comparator | The comparator behind the clock generator and the bias cell, deciding inputs of ±1 mV, each after 300 mV of the other sign in p1 | wrong_decisions, delay_ns, margin_ns to p1 rising (project row decision_margin at every locked and crossed corner) |
+| oppoint | Design deck for the sizing tables | operating points |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so the input-referred noise is the sum of the sampled kT/C of Cs1, the OTA's thermal noise sampled at the opening of p1a, with its noise factor read from .noise of ota1, and the flicker part of ota1's own input-referred spectrum from 1 Hz to 20 kHz at a weight of 1, which int1_weight confirms in a clocked transient.
 
@@ -235,6 +320,7 @@ Each fault is a patch under tests/faults/ that `signoff run` applies to a copy o
 |---|---|---|---|
 | The bias start-up pull-down takes its gate from pbias, so the start-up device never fires | tests/faults/bias_startup_gate.patch | row startup_stuck (signoff/lodsig.toml) | caught, CI on 81cbe20 |
 | One Ci1 unit of the positive side is mapped to the negative side of the capacitor array | tests/faults/int1_ci_unit_side.patch, rebuilt by `make layout` | LVS of int1 (signoff/int1.toml), which finds 11 Ci1 units on one side and 13 on the other | caught, CI on 81cbe20 |
+| The p1a driver takes the advance tap c1b in place of the gap tap c2b, so p1a rises as p2 falls | tests/faults/clockgen_p1a_tap.patch | row clock_gap (signoff/lodsig.toml), which reads -0.09 ns at fast by `signoff sim` of the patched copy | caught, CI on eee8eb7 |
 
 ## Open items
 
