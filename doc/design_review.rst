@@ -174,7 +174,7 @@ The drawn and extracted int1 was read as a designer would read it (the layout pi
      - CI no longer fit a two-core machine. The clean-clone CI of commit 4d99aa1 took 37.6 minutes on 8 cores and 124.3 minutes under ``taskset -c 0,1``, over CI's limit of 120 minutes, with 14170 ngspice CPU seconds, before the model, the decimator and the flow are added.
      - high
      - A run-time budget: one modulator transient 16 CPU minutes at typical and 18 at any corner, every other run 55 CPU minutes together, the whole CI 75 minutes on two CPUs before the model and logic and 95 with them, and 25 minutes on 8 cores. The clock generator was rebuilt for simulation cost (finding 27).
-     - the clean-clone CI on 8 cores and under ``taskset -c 0,1``, and the run-time table of the README. The clean-clone CI of commit eee8eb7 passed under ``taskset -c 0,1`` in 84.7 minutes, within 120 and 95 but over the 75 that the budget sets before the model and logic, with the modulator transients at 11.6 to 19.5 CPU minutes. The budget is missed after three recorded attempts and stands in signoff/pending as ci-time.
+     - the clean-clone CI on 8 cores and under ``taskset -c 0,1``, and the run-time table of the README. The clean-clone CI of commit eee8eb7 passed under ``taskset -c 0,1`` in 84.7 minutes, within 120 and 95 but over the 75 that the budget sets before the model and logic, with the modulator transients at 11.6 to 19.5 CPU minutes, and on 8 cores in 38.2 minutes. The budget is missed after three recorded attempts and stands in signoff/pending as ci-time.
    * - 27
      - The clock generator cost three quarters of every clocked transient. A 35-clock copy of the modulator deck at typical took 286 CPU seconds (17746 accepted and 7194 rejected time points, 97570 iterations) with the 160-transistor clock generator and 69 with ideal phase sources in a profiling run. Four MIM-loaded ramps and about ten separate edges a clock forced the short steps.
      - high

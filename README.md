@@ -126,7 +126,7 @@ The plan's budget and the figures of these runs:
 | One modulator transient at slow and fast | 18 CPU minutes | 14.9 and 15.2 minutes at slow, 11.6 and 12.0 at fast | met |
 | Every other run of CI together | 55 CPU minutes | 68 minutes (4074 s) | missed |
 | Whole CI on two CPUs | 75 minutes | 84.7 minutes (5079 s, rc 0), with 9984 CPU seconds, 1.97 times the wall time, so the confinement held | missed, within 95 and 120 |
-| Whole CI on 8 cores | 25 minutes | EIGHT_CORE | |
+| Whole CI on 8 cores | 25 minutes | 38.2 minutes (2290 s, rc 0) on a clean clone of eee8eb7, whose first 11 minutes ran on six of the cores while the two-CPU run finished; its modulator transients took 1224 to 1372 CPU seconds with all cores busy | missed |
 
 CPU time on this machine depends on how many runs share it. A 35-clock copy of the modulator deck took about the same CPU time alone as with two other copies going, but 2.4 to 2.6 times as much with about 25 runs on the 8 cores, so the table's figures come from runs with nothing else on the machine. A clean-clone CI of commit 9cd9088 under `taskset -c 0,1`, with `make crossed` and `make mismatch` running on the other six cores, took 1412 to 1632 CPU seconds a modulator transient and was stopped after 110 minutes. The attempts at the budget, the profiles behind them and the variants that were tried are in doc/attempts/run_time.md. The budget is not met after three attempts, and ci-time stands in signoff/pending with these figures.
 

@@ -51,6 +51,6 @@ A leaner variant of attempt 1 with 114 transistors: the flops with keepers of w=
 | One modulator transient at slow and at fast | 18 CPU minutes | 14.9 and 15.2 minutes at slow, 11.6 and 12.0 at fast | met |
 | Every other run of CI together | 55 CPU minutes | 68 minutes (4074 s, with DRC, extraction and the faults) | missed |
 | Whole CI on two CPUs | 75 minutes | 84.7 minutes, CPU time 1.97 times the wall time | missed, within 95 and 120 |
-| Whole CI on 8 cores | 25 minutes | EIGHT_CORE | |
+| Whole CI on 8 cores | 25 minutes | 38.2 minutes (2290 s, rc 0) on a clean clone of eee8eb7, whose first 11 minutes ran on six of the cores while the two-CPU run finished; its modulator transients took 1224 to 1372 CPU seconds with all cores busy | missed |
 
 The budget is missed after three attempts, and ci-time stays in signoff/pending with these figures. The profiles show where the rest of the time is. With three switching instants an edge the transistor clock generator still nearly doubles the iterations of the ideal-phase copy, and most of the difference is time points rejected when an edge starts inside a step that grew during a ramp. A leaner clock generator also needs flops that keep a clean operating point.
