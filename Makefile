@@ -7,10 +7,24 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout
 
-.PHONY: modulator bench unit signoff pending test crossed mismatch layout picture clean
+.PHONY: modulator model decimator flow plots bench unit signoff pending test crossed mismatch layout picture clean
 
 modulator: layout
 	$(SIGNOFF) sim signoff/lodsig.toml modulator --corner $(CORNER)
+
+model: layout
+	$(SIGNOFF) sim signoff/lodsig.toml model --corner $(CORNER)
+
+decimator:
+	bash bench/decimator.sh
+
+flow:
+	bash flow/run.sh
+
+# the datasheet's plots from the run folders of a finished sign-off run, which also needs matplotlib
+RUNS ?= build/signoff
+plots:
+	$(PYTHON) doc/plots.py $(RUNS)
 
 bench: layout
 	$(SIGNOFF) sim signoff/lodsig.toml $(BENCH) --corner $(CORNER)

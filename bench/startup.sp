@@ -78,7 +78,7 @@ foreach ota xota2 xsum
   end
 end
 set probes = ( $probes @m.xcmp.xm1.msky130_fd_pr__nfet_01v8[id] @m.xcmp.xm2.msky130_fd_pr__nfet_01v8[id] )
-save i(vmeas_ota1) i(vmeas_ota2) i(vmeas_sum) i(vmeas_cmp) i(vbias_supply) $probes
+save v(vdd) i(vmeas_ota1) i(vmeas_ota2) i(vmeas_sum) i(vmeas_cmp) i(vbias_supply) $probes
 save i(vreplica_vcn) i(vreplica_vbn) i(vreplica_vcp) i(vreplica_vbp) i(vreplica_tail)
 
 * steps of at most 100 ns, or a thousandth of the ramp on slower ramps, where the currents
@@ -88,6 +88,9 @@ option method=gear
 set tstop = "$&const.stop_time"
 set tmax = "$&const.max_step"
 tran 10n $tstop 0 $tmax
+
+* the supply and the block currents, for the datasheet's plot
+wrdata startup.txt v(vdd) abs(i(vmeas_ota1)) abs(i(vmeas_ota2)) abs(i(vmeas_sum)) abs(i(vmeas_cmp))
 
 let ramp_time = const.ramp_time
 let supply = const.supply
