@@ -7,7 +7,7 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout
 
-.PHONY: modulator model decimator flow plots bench unit signoff pending test crossed mismatch layout picture clean
+.PHONY: modulator model decimator flow plots range bench unit signoff pending test crossed mismatch layout picture clean
 
 modulator: layout
 	$(SIGNOFF) sim signoff/lodsig.toml modulator --corner $(CORNER)
@@ -69,6 +69,11 @@ crossed: layout
 	$(SIGNOFF) sim sweeps/crossed.toml int1_step int2_cm modulator comparator clocks --out $(SWEEPS)/crossed
 	$(SIGNOFF) sim sweeps/range.toml modulator --corner slow,ss_1v62_85c --at dc_level=-0.75,0.75 --out $(SWEEPS)/max_input
 	$(SIGNOFF) sim sweeps/range.toml modulator_tone --corner slow,ss_1v62_85c --at tone_amplitude=0.5 --at tone_frequency=17e3 --out $(SWEEPS)/tone
+
+# the model's maximum stable input and largest linear tone at every corner and crossing
+range: layout
+	$(SIGNOFF) sim sweeps/range.toml model_range --corner tt,slow,fast --out $(SWEEPS)/range_locked
+	$(SIGNOFF) sim sweeps/crossed.toml model_range --corner ss_1v62_85c,ff_1v98_m40c,ff_1v62_85c,tt_1v98_25c,ss_rc_low,ff_rc_high --out $(SWEEPS)/range_crossed
 
 mismatch: layout
 	$(SIGNOFF) sim sweeps/mismatch.toml modulator --corner slow --at dc_level=0.4 --samples 8 --out $(SWEEPS)/mismatch

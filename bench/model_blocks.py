@@ -294,12 +294,17 @@ def noise(header, netlist, work):
     temp = re.search(r"^\.temp\s+(\S+)", header, re.M)
     if not temp:
         raise BlockError("header has no .temp")
-    _, terms, total = noise_estimate.estimate(float(temp.group(1)) + 273.15, values["white_v2hz"],
-                                              values["gm_s"], flicker)
+    factor, terms, total = noise_estimate.estimate(float(temp.group(1)) + 273.15, values["white_v2hz"],
+                                                   values["gm_s"], flicker)
+
+    # the servos pin the common mode even where the held point has left ota1 without gain, and
+    # that shows as a noise factor far from the 4 to 6 of the settled circuit
+    if not 0 < factor < 20:
+        raise BlockError(f"noise: noise factor {factor:.3g} at the held point, so ota1 does not amplify there")
     return math.sqrt(terms["ktc"] + terms["thermal"]), math.sqrt(terms["flicker"]), total, values["ota1_out_cm_mv"]
 
 
-def characterise(work, netlist=None):
+def characterise(work, netlist=None, with_noise=True):
     """Every block parameter of the model at this corner, and the figures worth recording."""
     header = header_text()
     netlist = netlist or os.environ["SIGNOFF_NETLIST"]
@@ -334,11 +339,12 @@ def characterise(work, netlist=None):
         record[f"{name}_range_mv"] = 1000 * min(up, down)
         record[f"{name}_load_ff"] = values["load_f"] * 1e15
 
-    white, flicker, total, clocked_cm = noise(header, netlist, work)
-    params["noise_white"] = white
-    params["noise_flicker"] = flicker
-    record["noise_uvrms"] = total * 1e6
-    record["noise_clocked_cm_mv"] = clocked_cm
+    if with_noise:
+        white, flicker, total, clocked_cm = noise(header, netlist, work)
+        params["noise_white"] = white
+        params["noise_flicker"] = flicker
+        record["noise_uvrms"] = total * 1e6
+        record["noise_clocked_cm_mv"] = clocked_cm
     record["a1"] = caps["cs1"] / caps["ci1"]
     record["a2"] = caps["cs2"] / caps["ci2"]
     record["g"] = caps["cg"] / caps["ci1"]

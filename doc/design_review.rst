@@ -225,3 +225,43 @@ The revised plan and its work orders were given to one more reviewer who had no 
      - medium
      - A cheaper bench gives its old figure within a tenth of that figure at every corner where it runs, and the modulator keeps error_pct within one 0.048 %FS step, its swings within 5 mV, and no decision or retime error.
      - before-and-after runs at every locked and crossed corner, in the run-time attempts record: the clocks and comparator decks with a 5 ns step limit moved their timing figures by at most 0.006 ns and the decision delay and margin by at most 0.05 ns, and were kept. Device bypass moved int1_step from 0.00240 to 0.00431 % at fast and was not kept. The modulator deck's step control is unchanged.
+
+Review of the drawn first integrator: the model and the first command
+---------------------------------------------------------------------
+
+The same review of the drawn first integrator found these faults in the plan of the model, the README's first command and the power figure. Each is a repair with its own test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - A model whose OTAs have one constant gain cannot show where the integrators run out of range. y1 carries 0.31 to 0.34 V a side of shaped quantization noise on the extracted int1, while ota1's incremental gain halves at 394 mV a side at ss, 1.62 V and 85 C and at 321 mV at ff, 1.62 V and 85 C, and collapses beyond. A gentle curve moved the loop's worst tone by less than 0.5 dB, so the collapse decides.
+     - medium
+     - Each OTA of the model carries its whole static transfer, measured at the model's corner by a 20 ms input ramp out past the collapse on both sides, and each integrator step solves its summing-node charge with it, so the summing-node error of a step is the integral of dv/A(v) over the step.
+     - the model bench at every locked corner and at ff, 1.62 V and 85 C (ota1's range there 320 mV a side, model SNDR «FF» dB), and the unit tests below
+   * - 35
+     - The model row ran at the three locked corners only, while ota1's range is shortest at ff, 1.62 V and 85 C, inside the operating conditions.
+     - medium
+     - The model bench also runs at that crossing, against the specification's 74 dB, as a project row.
+     - row model_sndr_hot_low of signoff/crossed.toml, in CI («FF» dB, pending with the model's other rows)
+   * - 36
+     - The README's first command failed: ``make modulator`` ran 28 minutes, printed every figure and ended in an error, because the modulator bench printed no gap_pct before the model existed.
+     - low
+     - The modulator bench runs the model beside the transistors and prints gap_pct. The README gives the command's time and what it prints.
+     - ``make modulator`` on commit a0a62c4: «MAKEMOD»
+   * - 37
+     - The first repair of the model named the range, not the curve, and its test (a range cut to a quarter loses 3 dB) is passed by any clip.
+     - high
+     - The model integrates each OTA's whole measured transfer on both sides. The unit tests hold one INT1 step against a typed-in transfer with unequal sides, in both orders, within 5 % of the hand result, and the loop with a typed-in transfer against an independent double-precision loop with the same table within 0.5 dB.
+     - tests/test_model.py (tests test_int1_large_positive_then_large_negative_step, test_int1_large_negative_then_large_positive_step and test_loop_with_an_int1_gain_curve_matches_the_reference, the last at 67.2 to 68.0 dB against the reference's identical figures)
+   * - 38
+     - The specification's headline holds the whole modulator under 400 uW, and its row only the typical corner. The constant-gm bias raises every current 1.56 times at the fast corner, where the modulator drew 499 uW, and nothing printed it.
+     - medium
+     - A stretch row prints the power at every corner against 400 uW, and the datasheet gives the power at every corner and crossing beside the typical row. A flatter bias for the blocks that need no constant gm is work beyond the specification.
+     - row power_every_corner of signoff/lodsig.toml («POWFAST» uW at fast, CI on a0a62c4), and the datasheet's power table

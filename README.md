@@ -25,14 +25,16 @@ The maximum stable input is 0.75 of full scale (DC, either sign). There the loop
 | View | Files | Status |
 |---|---|---|
 | Schematic | circuit/*.spice, one block a file | complete, every block as transistors on the kit's devices |
-| Benches | bench/*.sp, bench/*.ctl, post scripts bench/*.py | complete for every transistor row |
+| Benches | bench/*.sp and bench/*.ctl (ngspice decks), bench/*.py (command benches and measurements), bench/model_ota.cir (the model bench's OTA deck) | complete for every row of the specification |
 | Sign-off configuration | signoff/lodsig.toml (locked rows), signoff/int1.toml (the drawn int1 and ota1), signoff/crossed.toml (crossed corners), signoff/common/blocks.toml (cells and benches) | run by CI |
-| Sweeps | sweeps/*.toml, `make crossed`, `make mismatch` | run outside CI, recorded in doc/crossed.md and doc/mismatch.md |
+| Sweeps | sweeps/*.toml, `make crossed`, `make mismatch`, `make range` | run outside CI, recorded in doc/crossed.md, doc/mismatch.md and the datasheet |
 | Layout of int1 | layout/ota1.tcl, layout/int1.tcl (Magic Tcl on the kit's device generators), `make layout` into build/layout/ | ota1 and int1 drawn, DRC clean and LVS matched (signoff/int1.toml) |
 | Extracted netlist | made by `signoff` from the layout on every run (capacitance only), under build/signoff/*/netlists/ | int1 and ota1 simulate extracted in every configuration, and every other block as its schematic |
 | Layout picture | doc/int1_layout.png, made by `make picture` (layout/picture.py) | current |
-| Real-number model | none | not built yet |
-| Decimator RTL and flow | none | not built yet |
+| Real-number model | model/*.sv, one block a file; bench/model_run.py runs it, bench/model.py and bench/model_blocks.py feed it | built, run in CI at the three locked corners and at ff, 1.62 V and 85 C, and beside the transistors in every modulator run |
+| Decimator RTL | rtl/sinc3_decimator.sv, with bench/decimator_tb.sv and bench/decimator_reset_tb.sv (Icarus) | built, run in CI |
+| Decimator flow | flow/run.sh, flow/config.mk, flow/constraint.sdc, flow/timing.tcl (OpenROAD-flow-scripts, sky130hd) | routed and timed in CI |
+| Datasheet and error budget | doc/datasheet.md, doc/error_budget.md, plots by doc/plots.py (`make plots`) | current |
 
 ## Results
 
@@ -132,17 +134,19 @@ CPU time on this machine depends on how many runs share it. A 35-clock copy of t
 
 ## Set-up
 
-The project needs these tools on the machine: `signoff`, the sign-off command that judges every row of the specification (its last line is the verdict, and only `SIGNOFF PASS` is signed off), ngspice, Magic with the SKY130 PDK under `PDK_ROOT` (which draws the layout, and which `signoff` uses with Netgen and KLayout for DRC, LVS and extraction), Python 3 and pytest. `.ci/run` installs pytest and make where they are missing. `make picture` also needs the klayout Python module of `PYTHON_EXE`.
+The project needs these tools on the machine: `signoff`, the sign-off command that judges every row of the specification (its last line is the verdict, and only `SIGNOFF PASS` is signed off), ngspice, Magic with the SKY130 PDK under `PDK_ROOT` (which draws the layout, and which `signoff` uses with Netgen and KLayout for DRC, LVS and extraction), Icarus Verilog for the model and the decimator, Yosys and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` for the decimator's flow, Python 3 with NumPy, and pytest. `.ci/run` installs pytest, NumPy and make where they are missing and stops if another tool is not there. `make picture` also needs the klayout Python module of `PYTHON_EXE`, and `make plots` needs matplotlib.
 
-Run the modulator at the typical corner (both DC levels, about 19 CPU minutes a level on the extracted int1, so start it in the background):
+Run the modulator at the typical corner:
 
     make modulator
 
-Pass the tests (unit tests of the project's measurements, `signoff run` on every configuration under `signoff/`, then the pending list):
+It draws the layout, runs both DC levels side by side, each on the extracted int1 and then the model beside it, and ends with the table of the rows it touched and the line "Not a sign-off". Each level takes about «MODCPU» CPU minutes, so start it in the background.
+
+Pass the tests (unit tests of the project's measurements and the model, `signoff run` on every configuration under `signoff/`, then the pending list):
 
     make test
 
-`make bench BENCH=ota1_loop CORNER=slow` runs any other bench at one corner while designing. `make crossed` runs int1's settling and the summing-node common mode at every crossed corner, the comparator and clock generator decks there, and the modulator at three crossings, at the maximum stable input and with a -6 dBFS tone, and `make mismatch` runs it at the slow corner for 8 fixed mismatch seeds; both write under build/sweeps/.
+`make bench BENCH=ota1_loop CORNER=slow` runs any other bench at one corner while designing, and `make model CORNER=slow`, `make decimator` and `make flow` run the model bench, the decimator's benches and the flow alone. `make crossed` runs int1's settling and the summing-node common mode at every crossed corner, the comparator and clock generator decks there, and the modulator at three crossings, at the maximum stable input and with a -6 dBFS tone, `make mismatch` runs the modulator at the slow corner for 8 fixed mismatch seeds, and `make range` runs the model's overload at every corner and crossing; all three write under build/sweeps/.
 
 ## Blocks
 
@@ -296,7 +300,8 @@ The benches are plain ngspice decks in `bench/`, run by `signoff` at the typical
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| modulator | The whole lodsig, reset for two clocks, then 192 clocks at a DC input | error_pct, power_uw, retime_errors, y1_swing_v, y2_swing_v, w_swing_v, int1_cm_mv, int2_cm_mv |
+| modulator | Command bench (bench/modulator.py): the whole lodsig from bench/modulator.sp, reset for two clocks, then 192 clocks at a DC input, and then the model at the same corner and level with the block parameters of the model bench | error_pct, power_uw, retime_errors, y1_swing_v, y2_swing_v, w_swing_v, int1_cm_mv, int2_cm_mv, model_mean, gap_pct |
+| model | Command bench (bench/model.py): each OTA on its own bias cell (bench/model_ota.cir), the capacitors of int1 as extracted and of int2 and the adder as drawn, the noise deck, then the model at five tones | sndr_db and each tone's figure, peak_sndr_db at tt, and the block parameters it measured |
 | modulator_tone | The same with a sine input, for the sweeps | the swings |
 | ota1_loop, ota2_loop, sum_loop | Each OTA in its p1 and p2 networks on its own bias cell, settled in a 12-clock transient and then held; the shared measurement is bench/loop_measure.ctl, which prints no figure if a held level moved over 2 mV in the last four clocks | gain_db, ugb_mhz, pm_deg, hold_pm_deg, cm_pm_deg |
 | int1_step | int1 with the clock generator, bias cell, int2 and adder on its worst step, u = -0.4 V after a +0.8 V decision (signoff/int1.toml, and the crossed corners) | settle_pct |
@@ -309,8 +314,48 @@ The benches are plain ngspice decks in `bench/`, run by `signoff` at the typical
 | clocks | The clock generator with 200 fF on every line, a reset pulse and a bit pattern, 7 clocks | gap_ns, advance_ns, skew_ns, logic_errors, rst_on_falling_edge (project rows at every locked and crossed corner) |
 | comparator | The comparator behind the clock generator and the bias cell, deciding inputs of ±1 mV, each after 300 mV of the other sign in p1 | wrong_decisions, delay_ns, margin_ns to p1 rising (project row decision_margin at every locked and crossed corner) |
 | oppoint | Design deck for the sizing tables | operating points |
+| decimator | Command bench (bench/decimator.sh): the self-checking testbench around the model's bitstream and the reset test, in Icarus | failures, unknown_outputs |
+| flow | Command bench (flow/run.sh): the stock OpenROAD flow on the decimator, then each corner timed alone | route_violations, setup and hold slack at slow and fast |
+| model_range | Command bench (bench/model_range.py) of the sweeps, `make range`: the model's DC levels up to overload and a 17 kHz tone from -6 to -1 dBFS | max_input_fs, linear_tone_dbfs |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so the input-referred noise is the sum of the sampled kT/C of Cs1, the OTA's thermal noise sampled at the opening of p1a, with its noise factor read from .noise of ota1, and the flicker part of ota1's own input-referred spectrum from 1 Hz to 20 kHz at a weight of 1, which int1_weight confirms in a clocked transient.
+
+## Model
+
+The real-number model in model/ runs the loop of the plan one clock at a time in Icarus Verilog, one SystemVerilog module a block. Each integrator step solves the charge balance of its summing node with the OTA's whole measured transfer, so that the summing-node error of a step is the integral of dv/A(v) from the old output to the new one, and beyond an OTA's range the output stops where the input it would need grows without bound. The output then settles toward that value with the OTA's bandwidth into its load and its slew rate, in the half clock less 5 ns of non-overlap and advance.
+
+| Module | File | Step k, at the end of phase 1 |
+|---|---|---|
+| lodsig_int1 | model/lodsig_int1.sv | Ci1 (y1 - y1[k-1]) = Cs1 (u[k-1/2] + n - v[k-1] vref) - Cg y2[k-1] - (Ci1 + Cp1 + Cs1 + Cg) e1(y1) + (Ci1 + Cp1) e1(y1[k-1]), then settling |
+| lodsig_int2 | model/lodsig_int2.sv | Ci2 (y2 - y2[k-1]) = Cs2 y1[k-1] - (Ci2 + Cp2 + Cs2) e2(y2) + (Ci2 + Cp2) e2(y2[k-1]), then settling |
+| lodsig_adder | model/lodsig_adder.sv | w = (Cu u[k] + C1 y1 + C2 y2)/Cst - (1 + Cps/Cst) es(w) + (Cps/Cst) es(w[k-1]), Cst = Cu + C1 + C2, summed in phase 2 |
+| lodsig_comparator | model/lodsig_comparator.sv | v = +1 when w is over the comparator's offset |
+| lodsig_ota | model/lodsig_ota.sv | e(y): the offset plus the input that the measured transfer needs for output y, interpolated between its rows and extrapolated along its end segments; settling with the bandwidth and slew |
+| lodsig_noise | model/lodsig_noise.sv | seeded white noise and a bank of first-order sections for the 1/f part, each scaled to the noise estimate's in-band figure |
+| lodsig_params | model/lodsig_params.sv | reads the parameter file once, and stops on an unknown key |
+| lodsig_model | model/lodsig_model.sv | top: clk, rst (synchronous, active high), u (differential volts), bit_out |
+
+The model bench (bench/model.py, through bench/model_blocks.py) takes the parameters from simulations of its own corner. Each OTA sits on its own bias cell in bench/model_ota.cir: a 20 ms input ramp gives its static transfer from one collapsed end to the other, the balance point gives its offset, its input capacitance is measured with the outputs held, and then its open-loop response into its integrating load gives the bandwidth and a large step the slew rate. The capacitors are summed pair by pair from the netlist that the sign-off tool hands the bench (int1 as extracted, int2 and the adder as drawn), with each MIM size measured at the corner. The noise deck gives the white and 1/f parts of the input-referred noise. The bench writes them into params.txt and runs the five tones.
+
+| Corner | Lowest tone at -6 dBFS (dB) | Peak, -3 dBFS at 3 kHz (dB) | ota1 range (mV a side) | Noise (uVrms) | Run |
+|---|---|---|---|---|---|
+«MODELTABLE»
+
+The tones lie on the bins nearest 1, 3, 7, 11 and 17 kHz, because the Hann window's side lobes of a tone between bins reach the noise floor. The model falls short of the specification's 74 dB at every corner, as the plan expected. The ideal loop itself gives 72.49 dB as its lowest tone, and doc/attempts/model_sndr.md holds three recorded attempts at the row.
+
+The unit tests (tests/test_model.py, against tests/loop_reference.py, a double-precision loop written apart from the model) check one INT1 step against a typed-in transfer whose gain halves at +0.30 V and -0.45 V and collapses beyond +0.40 V and -0.55 V, in both orders, within 5 % of the hand result; the ideal loop and the loop without the resonator against the reference within 0.5 dB at every tone; the loop with a typed-in INT1 transfer against the reference with the same table; the loop with every block finite bit for bit; and the noise source's in-band figures. The ideal loop's figures against the plan's 73.4 to 74.1 dB stay in as a listed miss (72.49 to 74.71 dB), because a tone's figure moves about ±0.6 dB with its phase alone. tests/test_spectrum.py checks the SNDR function on a known sine in known noise, a doubled noise power, a doubled band, a signal one bin short, a missing window and refused records.
+
+## Decimator and flow
+
+rtl/sinc3_decimator.sv is the sinc3 decimate-by-64 filter: three 20-bit integrators at 2.56 MHz and three 20-bit combs at 40 kHz, with a synchronous reset and a one-clock valid strobe. A word of +2^18 is the full positive scale, so one LSB is 3.05 uV at the input. The sinc3 gain of 64^3 = 2^18 and a sign bit need 20 bits, and the wrap-around of the integrators is undone exactly by the combs. The datasheet gives its ports.
+
+bench/decimator_tb.sv runs the model's bitstream and four known patterns (all ones, all zeros, alternating, pseudo-random) into the filter. It checks every word against a direct 190-tap sinc3 FIR computed in the testbench, every settled word of the known patterns against its exact DC value, and every settled word of the model at -0.5, 0 and +0.4 of full scale within ±512 LSB (0.195 %FS, the bound of a second-order loop's error through sinc3), and counts a missing or extra strobe as a failure. bench/decimator_reset_tb.sv holds reset with X and then Z on the input and checks the word and the strobe for X or Z on every clock. Both take about a CPU second.
+
+flow/run.sh runs the stock OpenROAD-flow-scripts flow for sky130hd from synthesis to the final report, with both Liberty corners for repair and a hold margin of 0.1 ns, and then times the routed design at each corner alone: ss, 100 C, 1.60 V with the maximum RC extraction and ff, -40 C, 1.95 V with the minimum, both with the 5 % derate of flow/constraint.sdc. `make lvs` of the flow is not run, because it fails as installed.
+
+| Figure | Value | Run |
+|---|---|---|
+«FLOWTABLE»
 
 ## Planted faults
 
@@ -321,6 +366,8 @@ Each fault is a patch under tests/faults/ that `signoff run` applies to a copy o
 | The bias start-up pull-down takes its gate from pbias, so the start-up device never fires | tests/faults/bias_startup_gate.patch | row startup_stuck (signoff/lodsig.toml) | caught, CI on 81cbe20 |
 | One Ci1 unit of the positive side is mapped to the negative side of the capacitor array | tests/faults/int1_ci_unit_side.patch, rebuilt by `make layout` | LVS of int1 (signoff/int1.toml), which finds 11 Ci1 units on one side and 13 on the other | caught, CI on 81cbe20 |
 | The p1a driver takes the advance tap c1b in place of the gap tap c2b, so p1a rises as p2 falls | tests/faults/clockgen_p1a_tap.patch | row clock_gap (signoff/lodsig.toml), which reads -0.09 ns at fast by `signoff sim` of the patched copy | caught, CI on eee8eb7 |
+| ota2's vcp diode is drawn 4 um long like the bias devices around it, in place of 1 um, so the PMOS cascodes leave less room above the outputs | tests/faults/ota2_vcp_diode_length.patch | row ota2_swing (signoff/lodsig.toml), which reads 339.8 mV at slow and 85 C by `signoff sim` of the patched copy. The model reads the range as part of ota2's transfer: its sndr_db at slow moved from 72.99 to 72.79 dB | «FAULTCI» |
+| The decimator's width counts the input as one bit, so its registers are 19 bits and a word of +2^18 wraps to -2^18 | tests/faults/decimator_width_short.patch | row decimator_bench (signoff/lodsig.toml), 10 failures in the patched copy | «FAULTCI» |
 
 ## Open items
 

@@ -106,3 +106,17 @@ Each item below was found by `signoff run` of a scratch kind-analog configuratio
 - int1: the script hung in the loop that skips the riser gaps, on a floating-point equality. The comparison now has a small margin.
 - The startup bench read ota1's inner branch currents from its devices by name (@m.xota1.xbd and so on). The extracted ota1 numbers its devices, so every one of those probes failed. The bench now reads them from replicas of the bias devices driven by copies of the drawn nets, and reads the ibias diode's current at ota1's ibias pin. At tt on the extracted ota1 the replicas read 0.9998 to 1.0015 of the design currents.
 - With int1 and ota1 extracted the clean-clone CI on commit 81cbe20 took 46 minutes on 8 cores. The extracted int1's 569 wiring capacitors cost about 9 % more CPU a modulator transient (40-clock copies at typical: 333 against 305 CPU seconds, and 304 without those capacitors), and that run's machine was slower than the one of the earlier 29-minute run. It is not fixed yet and stands in signoff/pending as ci-time.
+
+## Model and model bench
+
+- The model read its parameter file once for every key, and each OTA read the whole file again for its curve, with a loop over the characters of every line. With three measured curves of 2000 rows a tone run spent 30 of its 52 CPU seconds reading the file. The file is now parsed once into a package table at time zero.
+- A binary search over 2000 curve rows for every OTA on every step made a tone run cost 20 CPU seconds. A uniform grid of 4096 outputs now points at the first row of each cell, and the walk from there to the row is a step or two. The bits are the same as before, and a tone run takes about 15 CPU seconds in Icarus.
+- `$abs` is an Icarus extension, which Verilator rejects. The settling step takes the magnitude by hand.
+- A Verilator build of the model ran a tone in 0.3 s against about 15 s in Icarus, but its bits left the Icarus and reference-loop bits within 700 clocks wherever a block was finite, and its figure at 3 kHz was 73.88 dB against 72.80 dB. The cause was not found, so the model runs in Icarus, whose bits match the double-precision reference loop.
+- The model bench first took each OTA's figures in two passes, one for the input capacitance and one for the load that needs it. The deck now measures the input capacitance first and sets the load itself. The first pass had also loaded the 20 ms ramp, and the output's lag on the ramp read as 2 to 6 uV of offset, against 0.2 to 1.1 uV without the load.
+- At the fast corners the noise deck's clocked settling leaves ota1's output common mode 23 to 26 mV from vcm (20 mV is the deck's bar), while the held static point that .noise uses sits within 0.01 mV. The model bench checks the held point and records the clocked common mode.
+- At ff, 1.98 V and -40 C the noise deck's held point gave ota1 a transconductance of 0.68 uS (0.31 mS at tt), and the estimate read 679 V in band, so the model's loop never converted (0.06 dB). The servos pin the output common mode even where ota1 has no gain there. The model bench now refuses an estimate whose noise factor is outside 0 to 20, so the model has no figure at that crossing. At ss with the passives low and -40 C the noise deck's settling stops on a too small time step at the first phase edge, with trapezoidal and with gear integration alike, and the model has no figure there either. The noise row itself runs at the slow corner and 85 C, where the deck settles.
+
+## Planted faults
+
+- A slip meant to drive a phase-margin row under 55 degrees did not do so: ota_sum's NMOS cascodes at l = 4.5 um in place of 1.5 um kept its phase margin at 57.7 degrees (fast), and its PMOS cascodes at 15 um at 70.0 degrees. Narrower or longer cascodes (w = 0.9 um, l = 15 um) moved the output common mode 0.2 to 1 V and the loop bench printed no margin, which would be a crash rather than a catch. One unit of ota1's bias sink in place of four left ota1's bandwidth at 8.76 MHz at tt and gave no figure at the slow corner. The circuit fault is a slip in ota2's vcp diode instead, caught by the project row on ota2's output range, which the model reads as the range of ota2's transfer curve.
