@@ -9,13 +9,17 @@ import model_blocks
 import model_run
 import spectrum
 
-LEVELS = (0.70, 0.75, 0.80, 0.85, 0.90, 0.95)
+LEVELS = (0.70, 0.75, 0.80, 0.85, 0.90, 0.95, 1.00)
 DC_CLOCKS = 4096
 TONE = 17e3
 AMPLITUDES_DBFS = (-6, -5, -4, -3, -2, -1)
 
 # a stable loop's mean over the second half of the run follows its input within this
 STABLE_PCT = 1.0
+
+# a tone's figure moves about 0.6 dB with its phase alone, so a larger tone counts as carried
+# linearly while its sndr stays within this of the -6 dBFS figure
+LINEAR_DB = 1.0
 
 
 def main():
@@ -41,7 +45,7 @@ def main():
         stable = level
     print(f"max_input_fs = {stable:.2f}")
 
-    # largest tone at the top of the band whose sndr is still at least that of -6 dBFS
+    # largest tone at the top of the band up to which the sndr stays near that of -6 dBFS
     frequency = model_run.on_bin(TONE)
     figures = {}
     for dbfs in AMPLITUDES_DBFS:
@@ -50,8 +54,9 @@ def main():
                                   model_run.LEAD + model_run.RECORD, work)
         figures[dbfs] = spectrum.sndr_db(bits[model_run.LEAD:])
         print(f"sndr_17k_m{-dbfs}_db = {figures[dbfs]:.2f}")
+    floor = figures[AMPLITUDES_DBFS[0]] - LINEAR_DB
     linear = max(dbfs for dbfs in AMPLITUDES_DBFS
-                 if all(figures[smaller] >= figures[AMPLITUDES_DBFS[0]] for smaller in AMPLITUDES_DBFS if smaller <= dbfs))
+                 if all(figures[smaller] >= floor for smaller in AMPLITUDES_DBFS if smaller <= dbfs))
     print(f"linear_tone_dbfs = {linear}")
 
 

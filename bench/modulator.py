@@ -49,9 +49,10 @@ def main():
     print(f"mean = {mean:.6f}")
     print(f"error_pct = {abs(mean - level) * 100:.4f}")
 
-    # the model beside the transistors, with the block parameters of the model bench
+    # the model beside the transistors, with the block parameters of the model bench; the transient
+    # carries no device noise, so neither does the model here
     work = folder / "model"
-    params, curves, _ = model_blocks.characterise(work, netlist)
+    params, curves, _ = model_blocks.characterise(work, netlist, with_noise=False)
     model_blocks.write_params(work / "params.txt", params, curves)
     image = model_run.compile(work)
     model_bits = model_run.run_dc(image, work / "params.txt", level * params["vref"], sinc2.CLOCKS, work)

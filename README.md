@@ -38,7 +38,7 @@ The maximum stable input is 0.75 of full scale (DC, either sign). There the loop
 
 ## Results
 
-int1 and ota1 are drawn, and every bench that holds them simulates their extracted netlist (capacitance only), in every configuration. The Netlist column says which. "extracted" means that int1 or ota1 in the bench is the extracted layout and the blocks around them are schematics; "schematic" means that the bench holds neither. Unless the row says otherwise each figure was printed by `signoff run` through `taskset -c 0,1 bash .ci/run` on a clean clone of commit eee8eb7, with an empty HOME and the lock beside it, on 2026-12-21. The rows without a clocked block gave exactly the figures of the clean-clone CI on commit 81cbe20, with the previous clock generator. signoff's own tables for signoff/lodsig.toml and signoff/crossed.toml (configurations of kind models) mark every figure "on the schematic", also where the run folder's netlist holds the extracted int1 or ota1. The worst corner is given where a row holds at several. Rows of the project's own are marked so, and every row still short stands in signoff/pending with its figure.
+int1 and ota1 are drawn, and every bench that holds them simulates their extracted netlist (capacitance only), in every configuration. The Netlist column says which. "extracted" means that int1 or ota1 in the bench is the extracted layout and the blocks around them are schematics; "schematic" means that the bench holds neither. Unless the row says otherwise each figure was printed by `signoff run` through `.ci/run` on a clean clone of commit a0a62c4 on 8 cores, with an empty HOME and the lock beside it, on 2026-12-21, and the clean-clone CI of commit bf68034 under `taskset -c 0,1` printed exactly the same figures. Every transistor row gave exactly the figure of the clean-clone CI on commit eee8eb7, whose circuit is the same, and the rows without a clocked block exactly those of the CI on commit 81cbe20, with the previous clock generator. signoff's own tables for signoff/lodsig.toml and signoff/crossed.toml (configurations of kind models) mark every figure "on the schematic", also where the run folder's netlist holds the extracted int1 or ota1. The worst corner is given where a row holds at several. Rows of the project's own are marked so, and every row still short stands in signoff/pending with its figure.
 
 | Row | Limit | Figure | Where | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -59,11 +59,13 @@ int1 and ota1 are drawn, and every bench that holds them simulates their extract
 | Input-referred noise over 20 kHz, estimate | at most 30 uVrms | 25.5 uVrms (kT/C 14.4, thermal 19.5 with n = 5.0, flicker 8.1) | slow, 85 C | noise | extracted ota1 | met |
 | ota1 untrimmed offset, 30 samples | reported | mean -0.44 mV, sigma 1.60 mV, 3 sigma -5.2 to +4.4 mV | tt | offset | extracted ota1 | reported |
 | Comparator untrimmed offset, 30 samples | reported | mean 0.26 mV, sigma 3.75 mV, 3 sigma -11.0 to +11.5 mV | tt | offset | schematic comparator | reported |
-| Model SNDR at -6 dBFS, worst corner | at least 74 dB | no bench yet | | model | | pending |
-| Model against transistors, DC mean | at most 1 %FS | the modulator bench does not run the model yet | | modulator | | pending |
-| Model peak SNDR at -3 dBFS (stretch) | 78 dB | no bench yet | | model | | printed only |
-| Decimator bench failures and unknown outputs after reset | 0 | no bench yet | | decimator | | pending |
-| Decimator flow: violations and slack at slow and fast | 0 violations, slack at least 0 | no flow yet | | flow | | pending |
+| Model SNDR at -6 dBFS, lowest of five tones, worst corner | at least 74 dB | 72.43 dB (72.67 at tt, 72.45 at fast) | slow | model | model, blocks extracted and schematic | unmet, pending after three recorded attempts |
+| Model against transistors, DC mean | at most 1 %FS | 0.048 %FS (one step of the sinc2 mean) | tt at both levels, slow and fast at +0.4 | modulator | model and extracted int1 | met |
+| Model peak SNDR at -3 dBFS, 3 kHz (stretch) | 78 dB | 73.65 dB | tt | model | model | printed only |
+| Decimator testbench failures and unknown outputs after reset | 0 | 0 and 0 | | decimator | RTL | met |
+| Decimator flow: violations, and setup and hold slack at slow and fast with a 5 % derate | 0 violations, slack at least 0 | 0 violations, 299.10 and 0.745 ns at slow, 308.86 and 0.209 ns at fast | | flow | routed sky130hd | met |
+| Power at every corner (project, stretch) | 400 uW | 492.1 uW (171.6 at slow, 290.8 at tt) | fast | modulator | extracted | printed only, over at fast |
+| Model SNDR at ff, 1.62 V and 85 C (project, signoff/crossed.toml) | at least 74 dB | 72.44 dB | ff_1v62_85c | model | model | unmet, pending |
 | int1 DRC and LVS (signoff/int1.toml) | no error, matched | clean in the kit's KLayout deck and Magic's rules, matched | | drc, lvs | layout | met |
 | int1 settling on the worst step (project) | at most 0.1 % | 0.0088 % (0.0068 % with the previous clock generator) | slow | int1_step, signoff/int1.toml | extracted | met |
 | Flicker weight of a slow ota1 input error (project) | 0.8 to 1.25 | 1.011 | tt | int1_weight | extracted ota1 | met |
@@ -87,50 +89,55 @@ At the six crossed corners of signoff/crossed.toml (same CI run) every OTA gain,
 
 The modulator bench runs gear integration at reltol 1e-4 with the default trtol of 7, a 20 ns step limit and device bypass. Every looser step control that was tried let a latch flip or made wrong comparator decisions (doc/failures.md, Modulator bench), and the bench counts both (rows decision_errors and retime_errors). Most of its time points fall in three bursts after each clock edge, one for each switching instant of the clock generator, about 430 a clock.
 
-CPU seconds of each run in the clean-clone CI of commit eee8eb7 under `taskset -c 0,1` (empty HOME, nothing else on the machine, 2026-12-21), read from the process list every 5 s, so runs shorter than 5 s may be missing or read low:
+CPU seconds of each run in the clean-clone CI of commit bf68034 under `taskset -c 0,1` (empty HOME, nothing else on the machine, 2026-12-21), read from the process list every 5 s, so runs shorter than 5 s may be missing or read low. The Python processes of the unit tests do not show in it, because their command lines do not name the clone:
 
 | Configuration | Bench | Runs seen | CPU seconds each | CPU seconds in all |
 |---|---|---|---|---|
-| lodsig | modulator | 6 | 695 to 1171 | 5502 |
-| lodsig | int2_cm | 3 | 218 to 231 | 678 |
-| crossed | int2_cm | 3 | 171 to 187 | 535 |
-| int1 | int1_step | 3 | 160 to 189 | 532 |
-| crossed | int1_step | 1 | 164 | 164 |
-| lodsig | offset | 30 | 2 to 23 | 531 |
-| crossed | ota1_loop | 6 | 46 to 82 | 330 |
-| int1 | ota1_loop | 3 | 49 to 84 | 186 |
-| lodsig | ota1_loop | 3 | 14 to 27 | 58 |
-| crossed | ota2_loop | 6 | 14 to 28 | 112 |
-| lodsig | ota2_loop | 3 | 4 to 9 | 18 |
-| crossed | sum_loop | 6 | 14 to 35 | 121 |
-| lodsig | sum_loop | 3 | 8 to 10 | 26 |
-| lodsig | swing | 6 | 15 to 26 | 130 |
-| crossed | swing | 6 | 15 to 26 | 116 |
-| crossed | comparator | 6 | 15 to 18 | 98 |
-| lodsig | comparator | 3 | 22 to 25 | 70 |
-| lodsig | int1_weight | 1 | 66 | 66 |
-| crossed | startup | 12 | 4 to 6 | 63 |
-| lodsig | startup | 7 | 0 to 2 | 6 |
-| crossed | clocks | 6 | 6 to 7 | 38 |
-| lodsig | clocks | 3 | 9 to 12 | 32 |
-| crossed | ota1_swing | 3 | 0 to 1 | 2 |
-| lodsig | noise | 1 | 2 | 2 |
-|  | faults (patched copies) | 12 |  | 75 |
-|  | Magic (layout, LVS, extraction) | 10 |  | 53 |
-|  | KLayout DRC | 1 |  | 32 |
-| | all | | | 9576 |
+| lodsig | modulator, transients | 6 | 467 to 594 | 3101 |
+| lodsig | modulator, the model's block decks beside them | 15 | 1 to 3 | 14 |
+| lodsig | offset | 30 | 11 to 17 | 398 |
+| crossed | int2_cm | 3 | 86 to 98 | 278 |
+| int1 | int1_step | 3 | 86 to 94 | 272 |
+| lodsig | flow (OpenROAD steps; its own record gives 280 s for the whole flow) | 11 | 1 to 132 | 229 |
+| lodsig | int2_cm | 3 | 63 to 66 | 193 |
+| lodsig | model, Icarus tone runs | 16 | 4 to 11 | 124 |
+| crossed | ota1_loop | 6 | 15 to 27 | 109 |
+| crossed | int1_step | 1 | 89 | 89 |
+| crossed | sum_loop | 6 | 8 to 16 | 63 |
+| int1 | ota1_loop | 3 | 16 to 29 | 62 |
+| crossed | ota2_loop | 6 | 8 to 15 | 58 |
+| crossed | swing | 6 | 8 to 10 | 54 |
+|  | faults (patched copies) | 15 | 1 to 8 | 53 |
+| lodsig | ota1_loop | 3 | 14 to 19 | 48 |
+| crossed | model, Icarus tone runs | 5 | 8 to 10 | 45 |
+| lodsig | swing | 6 | 6 to 9 | 44 |
+| crossed | comparator | 6 | 5 to 8 | 38 |
+| lodsig | int1_weight | 1 | 38 | 38 |
+| crossed | startup | 12 | 1 to 3 | 28 |
+| crossed | clocks | 6 | 3 to 4 | 23 |
+|  | Magic (layout, LVS, extraction) | 9 | 1 to 7 | 21 |
+|  | unit tests, Icarus runs | 10 | 1 to 3 | 19 |
+| lodsig | sum_loop, ota2_loop, comparator | 9 | 3 to 7 | 47 |
+|  | KLayout DRC | 1 | 13 | 13 |
+| lodsig, crossed | model, block decks | 12 | 1 to 5 | 18 |
+| lodsig | startup, clocks, noise | 10 | 1 to 2 | 11 |
+| | all | | | 5492 |
 
 The plan's budget and the figures of these runs:
 
 | Item | Budget | Figure | Status |
 |---|---|---|---|
-| One modulator transient at tt | 16 CPU minutes | 18.6 and 19.5 minutes (1114 and 1171 s), run beside the crossed and int1 configurations on the same two CPUs | missed |
-| One modulator transient at slow and fast | 18 CPU minutes | 14.9 and 15.2 minutes at slow, 11.6 and 12.0 at fast | met |
-| Every other run of CI together | 55 CPU minutes | 68 minutes (4074 s) | missed |
-| Whole CI on two CPUs | 75 minutes | 84.7 minutes (5079 s, rc 0), with 9984 CPU seconds, 1.97 times the wall time, so the confinement held | missed, within 95 and 120 |
-| Whole CI on 8 cores | 25 minutes | 38.2 minutes (2290 s, rc 0) on a clean clone of eee8eb7, whose first 11 minutes ran on six of the cores while the two-CPU run finished; its modulator transients took 1224 to 1372 CPU seconds with all cores busy | missed |
+| One modulator transient at tt | 16 CPU minutes | 9.6 and 9.9 minutes (574 and 594 s) | met |
+| One modulator transient at slow and fast | 18 CPU minutes | 8.3 at slow, 7.8 and 7.9 at fast | met |
+| Every other run of the CI before the model and logic | 55 CPU minutes | 32 minutes (about 1940 s) | met |
+| Model bench, one corner | 4 CPU minutes | about 1 minute (31 to 45 s of Icarus and a few seconds of decks) | met |
+| Model run beside the transistors | 2 CPU minutes a run | a few seconds | met |
+| Decimator bench and reset test | 1 CPU minute | about 1 s | met |
+| Flow script | 8 CPU minutes | 4.7 minutes (280 s by its own record) | met |
+| Whole CI on two CPUs | 95 minutes with the model and logic | 51.8 minutes (3105 s, rc 0), with at least 5492 CPU seconds counted, 1.77 times the wall time, so the confinement held | met |
+| Whole CI on 8 cores | 30 minutes | 24.4 minutes (1461 s, rc 0) on a clean clone of a0a62c4, which differs from bf68034 only in the model bench's noise check and documents | met |
 
-CPU time on this machine depends on how many runs share it. A 35-clock copy of the modulator deck took about the same CPU time alone as with two other copies going, but 2.4 to 2.6 times as much with about 25 runs on the 8 cores, so the table's figures come from runs with nothing else on the machine. A clean-clone CI of commit 9cd9088 under `taskset -c 0,1`, with `make crossed` and `make mismatch` running on the other six cores, took 1412 to 1632 CPU seconds a modulator transient and was stopped after 110 minutes. The attempts at the budget, the profiles behind them and the variants that were tried are in doc/attempts/run_time.md. The budget is not met after three attempts, and ci-time stands in signoff/pending with these figures.
+The same circuit ran much slower in the clean-clone CI of commit eee8eb7 earlier on the same day: 84.7 minutes under `taskset -c 0,1`, with the modulator transients at 695 to 1171 CPU seconds against 467 to 594 here, and 38.2 minutes on 8 cores. CPU time on a machine of this kind depends on what shares the host. On this machine a 35-clock copy of the modulator deck took about the same CPU time alone as with two other copies going, but 2.4 to 2.6 times as much with about 25 runs on the 8 cores, so every figure here comes from runs with nothing else on the machine. Scaled by the CPU time of the model and logic benches here, a CI as slow as the one on eee8eb7 would need about 91 minutes with the model and logic, an estimate that no run has checked. The attempts at the budget before the model and logic are in doc/attempts/run_time.md.
 
 ## Set-up
 
@@ -140,7 +147,7 @@ Run the modulator at the typical corner:
 
     make modulator
 
-It draws the layout, runs both DC levels side by side, each on the extracted int1 and then the model beside it, and ends with the table of the rows it touched and the line "Not a sign-off". Each level takes about «MODCPU» CPU minutes, so start it in the background.
+It draws the layout, runs both DC levels side by side, each on the extracted int1 and then the model beside it, and ends with the table of the rows it touched and the line "Not a sign-off". On a clean clone of commit bf68034 it took 13.4 minutes of wall time and 1445 CPU seconds for both levels on 8 cores (`/usr/bin/time make modulator`, exit 0), so start it in the background.
 
 Pass the tests (unit tests of the project's measurements and the model, `signoff run` on every configuration under `signoff/`, then the pending list):
 
@@ -300,7 +307,7 @@ The benches are plain ngspice decks in `bench/`, run by `signoff` at the typical
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| modulator | Command bench (bench/modulator.py): the whole lodsig from bench/modulator.sp, reset for two clocks, then 192 clocks at a DC input, and then the model at the same corner and level with the block parameters of the model bench | error_pct, power_uw, retime_errors, y1_swing_v, y2_swing_v, w_swing_v, int1_cm_mv, int2_cm_mv, model_mean, gap_pct |
+| modulator | Command bench (bench/modulator.py): the whole lodsig from bench/modulator.sp, reset for two clocks, then 192 clocks at a DC input, and then the model at the same corner and level with the block parameters of the model bench, without its noise source, because the transient carries no device noise | error_pct, power_uw, retime_errors, y1_swing_v, y2_swing_v, w_swing_v, int1_cm_mv, int2_cm_mv, model_mean, gap_pct |
 | model | Command bench (bench/model.py): each OTA on its own bias cell (bench/model_ota.cir), the capacitors of int1 as extracted and of int2 and the adder as drawn, the noise deck, then the model at five tones | sndr_db and each tone's figure, peak_sndr_db at tt, and the block parameters it measured |
 | modulator_tone | The same with a sine input, for the sweeps | the swings |
 | ota1_loop, ota2_loop, sum_loop | Each OTA in its p1 and p2 networks on its own bias cell, settled in a 12-clock transient and then held; the shared measurement is bench/loop_measure.ctl, which prints no figure if a held level moved over 2 mV in the last four clocks | gain_db, ugb_mhz, pm_deg, hold_pm_deg, cm_pm_deg |
@@ -339,7 +346,10 @@ The model bench (bench/model.py, through bench/model_blocks.py) takes the parame
 
 | Corner | Lowest tone at -6 dBFS (dB) | Peak, -3 dBFS at 3 kHz (dB) | ota1 range (mV a side) | Noise (uVrms) | Run |
 |---|---|---|---|---|---|
-«MODELTABLE»
+| tt | 72.67 | 73.65 | 510.3 | 23.2 | CI on a0a62c4 |
+| slow | 72.43 | | 516.3 | 20.1 | CI on a0a62c4 |
+| fast | 72.45 | | 486.8 | 25.9 | CI on a0a62c4 |
+| ff, 1.62 V, 85 C | 72.44 | | 320.4 | 25.9 | CI on a0a62c4, signoff/crossed.toml |
 
 The tones lie on the bins nearest 1, 3, 7, 11 and 17 kHz, because the Hann window's side lobes of a tone between bins reach the noise floor. The model falls short of the specification's 74 dB at every corner, as the plan expected. The ideal loop itself gives 72.49 dB as its lowest tone, and doc/attempts/model_sndr.md holds three recorded attempts at the row.
 
@@ -355,7 +365,12 @@ flow/run.sh runs the stock OpenROAD-flow-scripts flow for sky130hd from synthesi
 
 | Figure | Value | Run |
 |---|---|---|
-«FLOWTABLE»
+| Cells after routing, tap cells included | 1378 | CI on a0a62c4 |
+| Cell area | 10,445 um2 | CI on a0a62c4 |
+| Routing violations | 0 | CI on a0a62c4 |
+| Setup and hold slack at the slow corner | 299.10 and 0.745 ns | CI on a0a62c4 |
+| Setup and hold slack at the fast corner | 308.86 and 0.209 ns | CI on a0a62c4 |
+| CPU time of the flow | 315 s (305 user, 11 system), 236 s of wall time on 8 cores | CI on a0a62c4, flow/run.sh's own record |
 
 ## Planted faults
 
@@ -366,9 +381,11 @@ Each fault is a patch under tests/faults/ that `signoff run` applies to a copy o
 | The bias start-up pull-down takes its gate from pbias, so the start-up device never fires | tests/faults/bias_startup_gate.patch | row startup_stuck (signoff/lodsig.toml) | caught, CI on 81cbe20 |
 | One Ci1 unit of the positive side is mapped to the negative side of the capacitor array | tests/faults/int1_ci_unit_side.patch, rebuilt by `make layout` | LVS of int1 (signoff/int1.toml), which finds 11 Ci1 units on one side and 13 on the other | caught, CI on 81cbe20 |
 | The p1a driver takes the advance tap c1b in place of the gap tap c2b, so p1a rises as p2 falls | tests/faults/clockgen_p1a_tap.patch | row clock_gap (signoff/lodsig.toml), which reads -0.09 ns at fast by `signoff sim` of the patched copy | caught, CI on eee8eb7 |
-| ota2's vcp diode is drawn 4 um long like the bias devices around it, in place of 1 um, so the PMOS cascodes leave less room above the outputs | tests/faults/ota2_vcp_diode_length.patch | row ota2_swing (signoff/lodsig.toml), which reads 339.8 mV at slow and 85 C by `signoff sim` of the patched copy. The model reads the range as part of ota2's transfer: its sndr_db at slow moved from 72.99 to 72.79 dB | «FAULTCI» |
-| The decimator's width counts the input as one bit, so its registers are 19 bits and a word of +2^18 wraps to -2^18 | tests/faults/decimator_width_short.patch | row decimator_bench (signoff/lodsig.toml), 10 failures in the patched copy | «FAULTCI» |
+| ota2's vcp diode is drawn 4 um long like the bias devices around it, in place of 1 um, so the PMOS cascodes leave less room above the outputs | tests/faults/ota2_vcp_diode_length.patch | row ota2_swing (signoff/lodsig.toml), which reads 339.8 mV at slow and 85 C by `signoff sim` of the patched copy. The model reads the range as part of ota2's transfer: with the fault, `signoff sim signoff/lodsig.toml model --corner slow` of a patched copy of bf68034 read ota2's range at 485 mV a side in place of 562 (-40 C), its gain at 61.5 dB in place of 55.7, and sndr_db at 73.04 dB in place of 72.43, a move within the ±0.6 dB that a tone's phase alone gives | caught, CI on a0a62c4 and bf68034 |
+| The decimator's width counts the input as one bit, so its registers are 19 bits and a word of +2^18 wraps to -2^18 | tests/faults/decimator_width_short.patch | row decimator_bench (signoff/lodsig.toml), 10 failures in the patched copy | caught, CI on a0a62c4 and bf68034 |
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, and CI prints it. The design reviews of the plan and of the first cut, with the cover of each finding, are in `doc/design_review.rst`, the failures met while designing in `doc/failures.md`, and the recorded noise attempt in `doc/attempts/noise.md`.
+`signoff/pending` lists every row that is not met yet, and CI prints it. Every part of the specification is built. The open rows are ota1's output range at the hot corners at 1.62 V, the range of ota2 and ota_sum at ff, 1.62 V and 85 C, and the model's SNDR at every corner, which the second-order single-bit loop of the plan cannot reach (doc/attempts/model_sndr.md, three recorded attempts). The model's ideal-loop figures against the plan's 73.4 to 74.1 dB stay in tests/test_model.py as a listed miss, marked as an expected failure with its measured figures.
+
+The design reviews of the plan, of the first cut and of the drawn first integrator, with the cover of each finding, are in `doc/design_review.rst`, the failures met while designing in `doc/failures.md`, the recorded attempts in `doc/attempts/`, the error budget in `doc/error_budget.md` and the datasheet in `doc/datasheet.md`.

@@ -5,7 +5,7 @@ The modulator's two main figures are its DC accuracy, which the specification ho
 Every figure names its source: the model (model/, with the block parameters the model bench measured at that corner), the schematic, or the extracted int1 and ota1 (every bench that holds them simulates the extracted netlist). The runs are:
 
 - CI: the clean-clone run of `.ci/run` on commit a0a62c4 (8 cores), which printed every row of signoff/lodsig.toml and signoff/crossed.toml.
-- Reference loop: tests/loop_reference.py, the double-precision loop of the unit tests, run on the parameter files that the model bench wrote at tt (by `signoff sim`) and at ff, 1.62 V and 85 C (by `signoff sim signoff/crossed.toml model`), with the noise removed, 192 clocks from reset, as the DC test.
+- Reference loop: tests/loop_reference.py, the double-precision loop of the unit tests, run on the parameter files that the model bench wrote in that CI run at tt, slow, fast and ff, 1.62 V and 85 C, with the noise removed, 192 clocks from reset, as the DC test.
 - Model SNDR: the model bench by `signoff sim` at each corner, and the attempts in the model SNDR attempts record.
 - Mismatch: the offset bench in CI (30 samples at tt) and `make mismatch` on commit 9cd9088 (doc/mismatch.md).
 
@@ -16,8 +16,8 @@ The DC test takes the sinc2-weighted mean of the last 128 of 192 bits after rese
 | Cause | Figure | Corner | Source | Run |
 |---|---|---|---|---|
 | Quantization: the loop's own bit pattern in 128 bits | 0.144 %FS at -0.5, 0.048 %FS at +0.4 | every corner alike | model, every block ideal | reference loop |
-| Finite gain, each OTA's whole transfer | the error at -0.5 falls to 0.000 %FS, at +0.4 it stays 0.048 %FS | tt and ff, 1.62 V, 85 C | model | reference loop |
-| Settling, slew and the summing-node parasitics, with the gain | 0.000 and 0.048 %FS at tt, 0.096 and 0.048 %FS at ff, 1.62 V, 85 C | ff, 1.62 V, 85 C | model | reference loop |
+| Finite gain, each OTA's whole transfer | the error at -0.5 falls to 0.000 %FS, at +0.4 it stays 0.048 %FS | tt, slow, fast and ff, 1.62 V, 85 C alike | model | reference loop |
+| Settling, slew and the summing-node parasitics, with the gain | 0.096 and 0.048 %FS at fast and at ff, 1.62 V, 85 C; 0.000 and 0.048 %FS at tt; 0.000 and 0.000 %FS at slow | fast, ff, 1.62 V, 85 C | model | reference loop |
 | Everything the model leaves out: switch charge injection, clock feed-through, the comparator's kick-back and the drawn int1's coupling | gap between the transistor and model means, at most one step (0.048 %FS) | every locked corner, both levels | extracted int1 against the model | CI, row model_agreement |
 | Untrimmed ota1 offset, which enters like an input offset | 3 sigma -5.2 to +4.4 mV, that is -0.65 to +0.55 %FS | tt | extracted ota1, 30 samples | CI, offset bench |
 | Untrimmed comparator offset, divided by the loop gain ahead of it | 3 sigma -11.0 to +11.5 mV at the comparator, under one step at the input | tt | schematic, 30 samples | CI, offset bench |
@@ -40,7 +40,7 @@ The noise row counts the circuit noise, an estimate from .noise and sampled kT/C
 | Circuit noise at the model's worst crossing | 25.9 uVrms (white 24.3, flicker 8.9) | ff, 1.62 V, 85 C | estimate, the model bench's own noise run | CI, crossed model row |
 | Quantization noise at -6 dBFS | 67 uVrms, from 72.49 dB SNDR as the lowest of five tones | every corner alike | model, every block ideal | reference loop, model SNDR attempts |
 | Block errors (finite gain curves, settling, slew, offsets, parasitics) | within the ±0.6 dB that the tone phase alone moves a figure (73.39 dB without noise at ff, 1.62 V, 85 C, against 72.49 dB for the ideal loop) | ff, 1.62 V, 85 C | model | model SNDR attempts |
-| Circuit noise in the model | about 1 dB (73.39 to 72.41 dB) | ff, 1.62 V, 85 C | model | model SNDR attempts |
-| Model SNDR, lowest tone at -6 dBFS, against 74 dB | 72.41 dB | ff, 1.62 V, 85 C | model | CI, crossed model row |
+| Circuit noise in the model | about 1 dB (73.39 to 72.41 dB with the same parameters) | ff, 1.62 V, 85 C | model | model SNDR attempts |
+| Model SNDR, lowest tone at -6 dBFS, against 74 dB | 72.43 dB at slow, 72.44 dB at ff, 1.62 V, 85 C | slow | model | CI, rows model_sndr and model_sndr_hot_low |
 
 The circuit noise meets its row with 4.5 uVrms to spare, and about 90 % of its power is ota1's thermal noise and kT/C. The model's SNDR misses 74 dB mainly through the quantization noise of the second-order single-bit loop, which already leaves the ideal loop short, and the circuit noise adds about 1 dB at the worst crossing.

@@ -116,6 +116,7 @@ Each item below was found by `signoff run` of a scratch kind-analog configuratio
 - The model bench first took each OTA's figures in two passes, one for the input capacitance and one for the load that needs it. The deck now measures the input capacitance first and sets the load itself. The first pass had also loaded the 20 ms ramp, and the output's lag on the ramp read as 2 to 6 uV of offset, against 0.2 to 1.1 uV without the load.
 - At the fast corners the noise deck's clocked settling leaves ota1's output common mode 23 to 26 mV from vcm (20 mV is the deck's bar), while the held static point that .noise uses sits within 0.01 mV. The model bench checks the held point and records the clocked common mode.
 - At ff, 1.98 V and -40 C the noise deck's held point gave ota1 a transconductance of 0.68 uS (0.31 mS at tt), and the estimate read 679 V in band, so the model's loop never converted (0.06 dB). The servos pin the output common mode even where ota1 has no gain there. The model bench now refuses an estimate whose noise factor is outside 0 to 20, so the model has no figure at that crossing. At ss with the passives low and -40 C the noise deck's settling stops on a too small time step at the first phase edge, with trapezoidal and with gear integration alike, and the model has no figure there either. The noise row itself runs at the slow corner and 85 C, where the deck settles.
+- The modulator bench first ran the model beside the transistors with the noise estimate too, so at ss with the passives low and -40 C the noise deck's failure voided the whole run, transistor figures included (`signoff sim sweeps/crossed.toml modulator` on bf68034). The transient carries no device noise, so the model beside it now runs without its noise source, and the modulator bench no longer runs the noise deck.
 
 ## Planted faults
 

@@ -2,17 +2,16 @@
 
 The specification asks the real-number model for at least 74 dB SNDR at -6 dBFS at the worst corner, read as the lowest SNDR of tones at 1, 3, 7, 11 and 17 kHz, each 65536 clocks long after a 256-clock lead-in, with a Hann window and SNDR taken over 20 kHz. Each tone lies on the bin nearest its nominal frequency (1015.6, 3007.8, 6992.2, 10976.6 and 17031.3 Hz), because the Hann window's side lobes of a tone between bins reach the noise floor.
 
-The model with the block parameters of each corner (model bench, `signoff sim`, extracted int1 and ota1, every other block schematic) gave, before any attempt:
+The model with the block parameters of each corner (model bench, extracted int1 and ota1, every other block schematic, clean-clone CI on commit a0a62c4) gave, before any attempt:
 
 | Corner | Lowest tone (dB) | Tones at 1, 3, 7, 11, 17 kHz (dB) |
 |---|---|---|
-| tt | 72.71 | 72.71, 72.80, 73.46, 73.16, 73.19 |
-| slow | 72.99 | 72.99, 73.43, 73.59, 73.23, 73.32 |
-| fast | 72.47 | |
-| ff, 1.62 V, 85 C | 72.41 | 72.95, 72.99, 73.03, 72.41, 73.45 |
-| ss, 1.62 V, 85 C | 72.52 | 72.73, 72.96, 72.78, 72.52, 73.42 |
+| tt | 72.67 | 73.37, 73.13, 73.61, 72.67, 73.02 |
+| slow | 72.43 | 73.37, 72.43, 73.06, 73.07, 72.88 |
+| fast | 72.45 | 73.17, 72.45, 72.93, 73.07, 72.53 |
+| ff, 1.62 V, 85 C | 72.44 | 72.44, 73.01, 72.91, 72.82, 73.00 |
 
-The loop itself sets this figure. The loop equations with every block ideal, run in double precision by the reference loop of the unit tests (tests/loop_reference.py) and by the model alike, give 73.13, 72.49, 73.24, 72.76 and 74.71 dB at the five tones, and the model's bits match the reference's over the first 58141 clocks. The plan quotes 73.4 to 74.1 dB for the same equations. A tone's SNDR moves by about ±0.6 dB with its starting phase alone, so one set of five draws lands anywhere in a band about 1.2 dB wide, and the lowest of five is near its bottom. The block errors at the worst corner cost only 0.1 to 0.5 dB beyond that.
+The loop itself sets this figure. The loop equations with every block ideal, run in double precision by the reference loop of the unit tests (tests/loop_reference.py), give 73.13, 72.49, 73.24, 72.76 and 74.71 dB at the five tones, the model gives each within 0.01 dB, and the model's bits match the reference's over the first 58141 clocks. The plan quotes 73.4 to 74.1 dB for the same equations. A tone's SNDR moved by about ±0.6 dB with its starting phase alone in runs of the reference loop made while the model was written (they are not kept as a test), so one set of five draws lands anywhere in a band about 1.2 dB wide, and the lowest of five is near its bottom. The block errors and the noise at the worst corner take the lowest tone only from 72.49 to 72.43 dB.
 
 Each attempt below changes the loop and reruns the five tones with the reference loop (ideal blocks, no noise), so that only the loop's own change is seen.
 
@@ -50,7 +49,7 @@ b1 = 4.5 is the best at 73.45 dB, 0.55 dB short of 74 with ideal blocks and no n
 
 ## Attempt 3
 
-The noise. At ff, 1.62 V and 85 C the model carries 25.9 uVrms of input-referred noise in band (white 24.3, flicker 8.9 uVrms, from the noise deck's estimate at that corner). Any reduction of it, for example a larger Cs1 for less kT/C, is bounded by removing it altogether, so the model at that corner was run with every block parameter as measured and the noise keys removed from its parameter file (`bench/model_run.py`'s measure() on that file):
+The noise. At ff, 1.62 V and 85 C the model carries 25.9 uVrms of input-referred noise in band (white 24.3, flicker 8.9 uVrms, from the noise deck's estimate at that corner). Any reduction of it, for example a larger Cs1 for less kT/C, is bounded by removing it altogether. The parameter file that `signoff sim signoff/crossed.toml model --corner ff_1v62_85c` wrote on the tree just before commit a0a62c4 (the same circuit and model, with its OTA offsets read on a loaded ramp, 2 to 6 uV higher) was run with and without its noise keys, by bench/model_run.py's measure():
 
 | Model at ff, 1.62 V, 85 C | Lowest tone (dB) |
 |---|---|

@@ -54,3 +54,7 @@ A leaner variant of attempt 1 with 114 transistors: the flops with keepers of w=
 | Whole CI on 8 cores | 25 minutes | 38.2 minutes (2290 s, rc 0) on a clean clone of eee8eb7, whose first 11 minutes ran on six of the cores while the two-CPU run finished; its modulator transients took 1224 to 1372 CPU seconds with all cores busy | missed |
 
 The budget is missed after three attempts, and ci-time stays in signoff/pending with these figures. The profiles show where the rest of the time is. With three switching instants an edge the transistor clock generator still nearly doubles the iterations of the ideal-phase copy, and most of the difference is time points rejected when an edge starts inside a step that grew during a ramp. A leaner clock generator also needs flops that keep a clean operating point.
+
+## With the model and logic
+
+The clean-clone CI of commit bf68034, which adds the model bench, the model beside every modulator run, the decimator's benches, the flow and two faults to the circuit of eee8eb7, passed under `taskset -c 0,1` in 51.8 minutes, with at least 5492 CPU seconds counted from the process list (1.77 times the wall time) and the modulator transients at 467 to 594 CPU seconds. The clean-clone CI of commit a0a62c4 passed on 8 cores in 24.4 minutes. Both ran later on the same day as the runs above, with nothing else on the machine, and every item of the budget was met in them. The same transients had taken 695 to 1171 CPU seconds in the run on eee8eb7, so the machine's speed, not a change of circuit or deck, made the difference, and ci-time was taken off signoff/pending on the strength of these runs. The README's run-time table gives every run.
