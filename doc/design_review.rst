@@ -174,7 +174,7 @@ The drawn and extracted int1 was read as a designer would read it (the layout pi
      - CI no longer fit a two-core machine. The clean-clone CI of commit 4d99aa1 took 37.6 minutes on 8 cores and 124.3 minutes under ``taskset -c 0,1``, over CI's limit of 120 minutes, with 14170 ngspice CPU seconds, before the model, the decimator and the flow are added.
      - high
      - A run-time budget: one modulator transient 16 CPU minutes at typical and 18 at any corner, every other run 55 CPU minutes together, the whole CI 75 minutes on two CPUs before the model and logic and 95 with them, and 25 minutes on 8 cores. The clock generator was rebuilt for simulation cost (finding 27).
-     - the clean-clone CI on 8 cores and under ``taskset -c 0,1``, and the run-time table of the README. The clean-clone CI of commit eee8eb7 passed under ``taskset -c 0,1`` in 84.7 minutes, over the 75 that the budget sets before the model and logic, with the modulator transients at 11.6 to 19.5 CPU minutes, and on 8 cores in 38.2 minutes, after three recorded attempts. With the model and logic, the clean-clone CI of commit bf68034 passed under ``taskset -c 0,1`` in 51.8 minutes (5492 CPU seconds counted, 1.77 times the wall time), with the modulator transients at 7.8 to 9.9 CPU minutes, and that of commit a0a62c4 on 8 cores in 24.4 minutes, later on the same day with nothing else on the machine, so every item of the budget was met in those runs. The CPU time of the same transient differed about twice between the two runs.
+     - the clean-clone CI on 8 cores and under ``taskset -c 0,1``, and the run-time table of the README. The clean-clone CI of commit eee8eb7 passed under ``taskset -c 0,1`` in 84.7 minutes, over the 75 that the budget sets before the model and logic, with the modulator transients at 11.6 to 19.5 CPU minutes, and on 8 cores in 38.2 minutes, after three recorded attempts. With the model and logic, the clean-clone CI of commit 33ac5d9 passed under ``taskset -c 0,1`` in 56.1 minutes (5971 CPU seconds counted, 1.78 times the wall time), with the modulator transients at 8.4 to 10.0 CPU minutes, and on 8 cores in 21.9 minutes, later on the same day, so every item of the budget was met in those runs. The CPU time of the same transient differed about twice between the two runs.
    * - 27
      - The clock generator cost three quarters of every clocked transient. A 35-clock copy of the modulator deck at typical took 286 CPU seconds (17746 accepted and 7194 rejected time points, 97570 iterations) with the 160-transistor clock generator and 69 with ideal phase sources in a profiling run. Four MIM-loaded ramps and about ten separate edges a clock forced the short steps.
      - high
@@ -214,7 +214,7 @@ The revised plan and its work orders were given to one more reviewer who had no 
      - The two-core ceiling had no margin and the stand-in was not shown to hold: an earlier run under ``taskset -c 0,1`` reported fewer wall seconds than its counted CPU time allows on two cores.
      - high
      - 95 minutes on two CPUs, which is 120 with a quarter to spare, and the run's total CPU time must be at most twice its wall time.
-     - the two-CPU runs in the README with their wall time and total CPU time: 84.7 minutes (5079 s) and 9984 CPU seconds, 1.97 times the wall time, on eee8eb7, and 51.8 minutes (3105 s) and at least 5492 CPU seconds, 1.77 times the wall time, on bf68034 with the model and logic, each with nothing else on the machine
+     - the two-CPU runs in the README with their wall time and total CPU time: 84.7 minutes (5079 s) and 9984 CPU seconds, 1.97 times the wall time, on eee8eb7, and 56.1 minutes (3364 s) and at least 5971 CPU seconds, 1.78 times the wall time, on 33ac5d9 with the model and logic
    * - 32
      - "No slow capacitor-loaded ramps" and "few switching nodes" conflict at ff, 1.98 V and -40 C, where 3 ns of gap and advance take about 120 fast gate delays or a few slow nodes.
      - high
@@ -254,7 +254,7 @@ The same review of the drawn first integrator found these faults in the plan of 
      - The README's first command failed: ``make modulator`` ran 28 minutes, printed every figure and ended in an error, because the modulator bench printed no gap_pct before the model existed.
      - low
      - The modulator bench runs the model beside the transistors and prints gap_pct. The README gives the command's time and what it prints.
-     - ``make modulator`` on a clean clone of commit bf68034 with an empty HOME: exit 0 after 13.4 minutes (1445 CPU seconds for both levels on 8 cores), every row it touches met, gap_pct printed at both levels
+     - ``make modulator`` on a clean clone of commit 33ac5d9 with an empty HOME: exit 0 after 11.5 minutes on two cores (1362 CPU seconds for both levels), every row it touches met, gap_pct printed at both levels
    * - 37
      - The first repair of the model named the range, not the curve, and its test (a range cut to a quarter loses 3 dB) is passed by any clip.
      - high

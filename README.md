@@ -18,7 +18,7 @@ The loop is the low-distortion feed-forward form. Its sum is formed by a direct-
 
 The coefficients are a1 = 1/2 (Cs1/Ci1 = 1.5 pF/3 pF), a2 = 2/5 (80 fF/200 fF), b1 = 4 and b2 = 5 (C1 : C2 : Cu = 200 : 250 : 50 fF), and a resonator g = 2.0e-3 that moves the NTF zeros to 11.5 kHz. Cg is two 12 fF MIM units in series on each side, because the kit's MIM generator draws no side under 2 um.
 
-The maximum stable input is 0.75 of full scale (DC, either sign). There the loop equations of the plan, run in double precision over 65536 clocks, put y2 at 0.42 V a side and y1 at 0.32 V a side, inside the ±0.46 V that the OTAs are sized for. At 0.8 of full scale y2 reaches 0.50 V a side. With the extracted int1 the modulator at ±0.75 of full scale reads at most 0.096 %FS at the slow corner and at ss, 1.62 V and 85 C, with y1 at most 0.27 V and y2 at most 0.30 V a side, and a -6 dBFS tone at 17 kHz takes y1 to 0.33 V and y2 to 0.21 V a side (sweeps/range.toml, `make crossed`; doc/crossed.md gives the runs). Reset must be held for at least 12 clocks after power-up, because each OTA's common-mode feedback needs about 8 clocks to settle and INT2 keeps any output common-mode error left on Ci2 when reset is released.
+The maximum stable input is 0.75 of full scale (DC, either sign). There the loop equations of the plan, run in double precision over 65536 clocks, put y2 at 0.42 V a side and y1 at 0.32 V a side, inside the ±0.46 V that the OTAs are sized for. At 0.8 of full scale y2 reaches 0.50 V a side. With the extracted int1 the modulator at ±0.75 of full scale reads at most 0.096 %FS at the slow corner and at ss, 1.62 V and 85 C, with y1 at most 0.27 V and y2 at most 0.30 V a side, and a -6 dBFS tone at 17 kHz takes y1 to 0.33 V and y2 to 0.21 V a side (sweeps/range.toml, `make crossed`; doc/crossed.md gives the runs). The model, which carries each OTA's whole transfer, stays stable to 0.95 of full scale and carries a 17 kHz tone linearly to -2 dBFS at every corner and crossing (`make range`, the datasheet's range table). Reset must be held for at least 12 clocks after power-up, because each OTA's common-mode feedback needs about 8 clocks to settle and INT2 keeps any output common-mode error left on Ci2 when reset is released.
 
 ## Views
 
@@ -38,7 +38,7 @@ The maximum stable input is 0.75 of full scale (DC, either sign). There the loop
 
 ## Results
 
-int1 and ota1 are drawn, and every bench that holds them simulates their extracted netlist (capacitance only), in every configuration. The Netlist column says which. "extracted" means that int1 or ota1 in the bench is the extracted layout and the blocks around them are schematics; "schematic" means that the bench holds neither. Unless the row says otherwise each figure was printed by `signoff run` through `.ci/run` on a clean clone of commit a0a62c4 on 8 cores, with an empty HOME and the lock beside it, on 2026-12-21, and the clean-clone CI of commit bf68034 under `taskset -c 0,1` printed exactly the same figures. Every transistor row gave exactly the figure of the clean-clone CI on commit eee8eb7, whose circuit is the same, and the rows without a clocked block exactly those of the CI on commit 81cbe20, with the previous clock generator. signoff's own tables for signoff/lodsig.toml and signoff/crossed.toml (configurations of kind models) mark every figure "on the schematic", also where the run folder's netlist holds the extracted int1 or ota1. The worst corner is given where a row holds at several. Rows of the project's own are marked so, and every row still short stands in signoff/pending with its figure.
+int1 and ota1 are drawn, and every bench that holds them simulates their extracted netlist (capacitance only), in every configuration. The Netlist column says which. "extracted" means that int1 or ota1 in the bench is the extracted layout and the blocks around them are schematics; "schematic" means that the bench holds neither. Unless the row says otherwise each figure was printed by `signoff run` through `.ci/run` on a clean clone of commit a0a62c4 on 8 cores, with an empty HOME and the lock beside it, on 2026-12-21, and the clean-clone CI of commit bf68034 under `taskset -c 0,1` printed exactly the same figures. So did the clean-clone CI runs of commit 33ac5d9 on 8 cores and under `taskset -c 0,1`, except the model's agreement with the transistors, because its modulator bench runs the model without its noise source (the row gives its figure). Every transistor row gave exactly the figure of the clean-clone CI on commit eee8eb7, whose circuit is the same, and the rows without a clocked block exactly those of the CI on commit 81cbe20, with the previous clock generator. signoff's own tables for signoff/lodsig.toml and signoff/crossed.toml (configurations of kind models) mark every figure "on the schematic", also where the run folder's netlist holds the extracted int1 or ota1. The worst corner is given where a row holds at several. Rows of the project's own are marked so, and every row still short stands in signoff/pending with its figure.
 
 | Row | Limit | Figure | Where | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -60,7 +60,7 @@ int1 and ota1 are drawn, and every bench that holds them simulates their extract
 | ota1 untrimmed offset, 30 samples | reported | mean -0.44 mV, sigma 1.60 mV, 3 sigma -5.2 to +4.4 mV | tt | offset | extracted ota1 | reported |
 | Comparator untrimmed offset, 30 samples | reported | mean 0.26 mV, sigma 3.75 mV, 3 sigma -11.0 to +11.5 mV | tt | offset | schematic comparator | reported |
 | Model SNDR at -6 dBFS, lowest of five tones, worst corner | at least 74 dB | 72.43 dB (72.67 at tt, 72.45 at fast) | slow | model | model, blocks extracted and schematic | unmet, pending after three recorded attempts |
-| Model against transistors, DC mean | at most 1 %FS | 0.048 %FS (one step of the sinc2 mean) | tt at both levels, slow and fast at +0.4 | modulator | model and extracted int1 | met |
+| Model against transistors, DC mean | at most 1 %FS | 0.096 %FS (two steps of the sinc2 mean, CI on 33ac5d9) | tt and fast at -0.5 | modulator | model and extracted int1 | met |
 | Model peak SNDR at -3 dBFS, 3 kHz (stretch) | 78 dB | 73.65 dB | tt | model | model | printed only |
 | Decimator testbench failures and unknown outputs after reset | 0 | 0 and 0 | | decimator | RTL | met |
 | Decimator flow: violations, and setup and hold slack at slow and fast with a 5 % derate | 0 violations, slack at least 0 | 0 violations, 299.10 and 0.745 ns at slow, 308.86 and 0.209 ns at fast | | flow | routed sky130hd | met |
@@ -89,55 +89,57 @@ At the six crossed corners of signoff/crossed.toml (same CI run) every OTA gain,
 
 The modulator bench runs gear integration at reltol 1e-4 with the default trtol of 7, a 20 ns step limit and device bypass. Every looser step control that was tried let a latch flip or made wrong comparator decisions (doc/failures.md, Modulator bench), and the bench counts both (rows decision_errors and retime_errors). Most of its time points fall in three bursts after each clock edge, one for each switching instant of the clock generator, about 430 a clock.
 
-CPU seconds of each run in the clean-clone CI of commit bf68034 under `taskset -c 0,1` (empty HOME, nothing else on the machine, 2026-12-21), read from the process list every 5 s, so runs shorter than 5 s may be missing or read low. The Python processes of the unit tests do not show in it, because their command lines do not name the clone:
+CPU seconds of each run in the clean-clone CI of commit 33ac5d9 under `taskset -c 0,1` (empty HOME, 2026-12-21), read from the process list every 5 s, so runs shorter than 5 s may be missing or read low. The Python processes of the unit tests do not show in it, because their command lines do not name the clone. `make modulator` ran on two other cores during the first 12 minutes of it, and nothing else ran on the machine:
 
 | Configuration | Bench | Runs seen | CPU seconds each | CPU seconds in all |
 |---|---|---|---|---|
-| lodsig | modulator, transients | 6 | 467 to 594 | 3101 |
-| lodsig | modulator, the model's block decks beside them | 15 | 1 to 3 | 14 |
-| lodsig | offset | 30 | 11 to 17 | 398 |
-| crossed | int2_cm | 3 | 86 to 98 | 278 |
-| int1 | int1_step | 3 | 86 to 94 | 272 |
-| lodsig | flow (OpenROAD steps; its own record gives 280 s for the whole flow) | 11 | 1 to 132 | 229 |
-| lodsig | int2_cm | 3 | 63 to 66 | 193 |
-| lodsig | model, Icarus tone runs | 16 | 4 to 11 | 124 |
-| crossed | ota1_loop | 6 | 15 to 27 | 109 |
-| crossed | int1_step | 1 | 89 | 89 |
-| crossed | sum_loop | 6 | 8 to 16 | 63 |
-| int1 | ota1_loop | 3 | 16 to 29 | 62 |
-| crossed | ota2_loop | 6 | 8 to 15 | 58 |
-| crossed | swing | 6 | 8 to 10 | 54 |
-|  | faults (patched copies) | 15 | 1 to 8 | 53 |
-| lodsig | ota1_loop | 3 | 14 to 19 | 48 |
-| crossed | model, Icarus tone runs | 5 | 8 to 10 | 45 |
-| lodsig | swing | 6 | 6 to 9 | 44 |
+| lodsig | modulator, transients | 6 | 501 to 600 | 3287 |
+| lodsig | modulator, the model's block decks beside them | 10 | 1 to 3 | 12 |
+| lodsig | offset | 30 | 10 to 27 | 506 |
+| int1 | int1_step | 3 | 99 to 109 | 315 |
+| crossed | int2_cm | 3 | 84 to 98 | 270 |
+| lodsig | flow (OpenROAD steps; its own record gives 312 s for the whole flow) | 9 | 1 to 138 | 252 |
+| lodsig | int2_cm | 3 | 75 to 85 | 238 |
+| lodsig | model, Icarus tone runs | 16 | 6 to 12 | 144 |
+| crossed | ota1_loop | 6 | 16 to 29 | 115 |
+| crossed | int1_step | 1 | 97 | 97 |
+| crossed | swing | 6 | 9 to 12 | 65 |
+| int1 | ota1_loop | 3 | 17 to 29 | 64 |
+| crossed | ota2_loop | 6 | 8 to 16 | 64 |
+| crossed | sum_loop | 6 | 9 to 15 | 62 |
+|  | faults (patched copies) | 15 | 1 to 12 | 62 |
+| lodsig | swing | 6 | 6 to 11 | 54 |
+| lodsig | ota1_loop | 3 | 12 to 21 | 46 |
+| crossed | model, Icarus tone runs | 5 | 8 to 9 | 43 |
+| lodsig | int1_weight | 1 | 43 | 43 |
 | crossed | comparator | 6 | 5 to 8 | 38 |
-| lodsig | int1_weight | 1 | 38 | 38 |
-| crossed | startup | 12 | 1 to 3 | 28 |
-| crossed | clocks | 6 | 3 to 4 | 23 |
-|  | Magic (layout, LVS, extraction) | 9 | 1 to 7 | 21 |
-|  | unit tests, Icarus runs | 10 | 1 to 3 | 19 |
-| lodsig | sum_loop, ota2_loop, comparator | 9 | 3 to 7 | 47 |
+| crossed | startup | 12 | 2 to 4 | 36 |
+|  | Magic (layout, LVS, extraction) | 10 | 1 to 8 | 22 |
+| lodsig | sum_loop, ota2_loop, comparator | 9 | 5 to 8 | 56 |
+|  | unit tests, Icarus runs | 11 | 1 to 3 | 19 |
+| crossed | clocks | 6 | 2 to 4 | 17 |
+| lodsig, crossed | model, block decks | 12 | 1 to 5 | 14 |
 |  | KLayout DRC | 1 | 13 | 13 |
-| lodsig, crossed | model, block decks | 12 | 1 to 5 | 18 |
-| lodsig | startup, clocks, noise | 10 | 1 to 2 | 11 |
-| | all | | | 5492 |
+| lodsig | startup, clocks, noise | 10 | 1 to 3 | 15 |
+| | all | | | 5971 |
 
-The plan's budget and the figures of these runs:
+The plan's budget and the figures of the two clean-clone CI runs of commit 33ac5d9:
 
 | Item | Budget | Figure | Status |
 |---|---|---|---|
-| One modulator transient at tt | 16 CPU minutes | 9.6 and 9.9 minutes (574 and 594 s) | met |
-| One modulator transient at slow and fast | 18 CPU minutes | 8.3 at slow, 7.8 and 7.9 at fast | met |
-| Every other run of the CI before the model and logic | 55 CPU minutes | 32 minutes (about 1940 s) | met |
-| Model bench, one corner | 4 CPU minutes | about 1 minute (31 to 45 s of Icarus and a few seconds of decks) | met |
+| One modulator transient at tt | 16 CPU minutes | 9.4 and 10.0 minutes (565 and 600 s) | met |
+| One modulator transient at slow and fast | 18 CPU minutes | 9.1 at slow, 8.4 and 8.8 at fast | met |
+| Every other run of the CI before the model and logic | 55 CPU minutes | 37 minutes (about 2200 s) | met |
+| Model bench, one corner | 4 CPU minutes | about 1 minute (43 to 50 s of Icarus and a few seconds of decks) | met |
 | Model run beside the transistors | 2 CPU minutes a run | a few seconds | met |
 | Decimator bench and reset test | 1 CPU minute | about 1 s | met |
-| Flow script | 8 CPU minutes | 4.7 minutes (280 s by its own record) | met |
-| Whole CI on two CPUs | 95 minutes with the model and logic | 51.8 minutes (3105 s, rc 0), with at least 5492 CPU seconds counted, 1.77 times the wall time, so the confinement held | met |
-| Whole CI on 8 cores | 30 minutes | 24.4 minutes (1461 s, rc 0) on a clean clone of a0a62c4, which differs from bf68034 only in the model bench's noise check and documents | met |
+| Flow script | 8 CPU minutes | 5.2 minutes (312 s by its own record) | met |
+| Whole CI on two CPUs | 95 minutes with the model and logic | 56.1 minutes (3364 s, rc 0), with at least 5971 CPU seconds counted, 1.78 times the wall time, so the confinement held | met |
+| Whole CI on 8 cores | 30 minutes | 21.9 minutes (1313 s, rc 0) | met |
 
-The same circuit ran much slower in the clean-clone CI of commit eee8eb7 earlier on the same day: 84.7 minutes under `taskset -c 0,1`, with the modulator transients at 695 to 1171 CPU seconds against 467 to 594 here, and 38.2 minutes on 8 cores. CPU time on a machine of this kind depends on what shares the host. On this machine a 35-clock copy of the modulator deck took about the same CPU time alone as with two other copies going, but 2.4 to 2.6 times as much with about 25 runs on the 8 cores, so every figure here comes from runs with nothing else on the machine. Scaled by the CPU time of the model and logic benches here, a CI as slow as the one on eee8eb7 would need about 91 minutes with the model and logic, an estimate that no run has checked. The attempts at the budget before the model and logic are in doc/attempts/run_time.md.
+Both runs printed the same figures. The clean-clone CI of commit bf68034, whose modulator bench still ran the model with its noise, took 51.8 minutes under `taskset -c 0,1` (5492 CPU seconds counted), and that of commit a0a62c4 took 24.4 minutes on 8 cores.
+
+The same circuit ran much slower in the clean-clone CI of commit eee8eb7 earlier on the same day: 84.7 minutes under `taskset -c 0,1`, with the modulator transients at 695 to 1171 CPU seconds against 501 to 600 here, and 38.2 minutes on 8 cores. CPU time on a machine of this kind depends on what shares the host. On this machine a 35-clock copy of the modulator deck took about the same CPU time alone as with two other copies going, but 2.4 to 2.6 times as much with about 25 runs on the 8 cores, so every figure here comes from runs with nothing else on the machine. Scaled by the CPU time of the model and logic benches here, a CI as slow as the one on eee8eb7 would need about 91 minutes with the model and logic, an estimate that no run has checked. The attempts at the budget before the model and logic are in doc/attempts/run_time.md.
 
 ## Set-up
 
@@ -147,7 +149,7 @@ Run the modulator at the typical corner:
 
     make modulator
 
-It draws the layout, runs both DC levels side by side, each on the extracted int1 and then the model beside it, and ends with the table of the rows it touched and the line "Not a sign-off". On a clean clone of commit bf68034 it took 13.4 minutes of wall time and 1445 CPU seconds for both levels on 8 cores (`/usr/bin/time make modulator`, exit 0), so start it in the background.
+It draws the layout, runs both DC levels side by side, each on the extracted int1 and then the model beside it, and ends with the table of the rows it touched and the line "Not a sign-off". On a clean clone of commit 33ac5d9 with an empty HOME it took 11.5 minutes of wall time and 1362 CPU seconds for both levels on two cores (`taskset -c 4,5 /usr/bin/time make modulator`, exit 0), so start it in the background.
 
 Pass the tests (unit tests of the project's measurements and the model, `signoff run` on every configuration under `signoff/`, then the pending list):
 
@@ -329,7 +331,7 @@ The noise figure is an estimate: ngspice has no periodic noise analysis and its 
 
 ## Model
 
-The real-number model in model/ runs the loop of the plan one clock at a time in Icarus Verilog, one SystemVerilog module a block. Each integrator step solves the charge balance of its summing node with the OTA's whole measured transfer, so that the summing-node error of a step is the integral of dv/A(v) from the old output to the new one, and beyond an OTA's range the output stops where the input it would need grows without bound. The output then settles toward that value with the OTA's bandwidth into its load and its slew rate, in the half clock less 5 ns of non-overlap and advance.
+The real-number model in model/ runs the loop equations one clock at a time in Icarus Verilog, one SystemVerilog module a block. Each integrator step solves the charge balance of its summing node with the OTA's whole measured transfer, so that the summing-node error of a step is the integral of dv/A(v) from the old output to the new one, and beyond an OTA's range the output stops where the input it would need grows without bound. The output then settles toward that value with the OTA's bandwidth into its load and its slew rate, in the half clock less 5 ns of non-overlap and advance.
 
 | Module | File | Step k, at the end of phase 1 |
 |---|---|---|
@@ -351,9 +353,9 @@ The model bench (bench/model.py, through bench/model_blocks.py) takes the parame
 | fast | 72.45 | | 486.8 | 25.9 | CI on a0a62c4 |
 | ff, 1.62 V, 85 C | 72.44 | | 320.4 | 25.9 | CI on a0a62c4, signoff/crossed.toml |
 
-The tones lie on the bins nearest 1, 3, 7, 11 and 17 kHz, because the Hann window's side lobes of a tone between bins reach the noise floor. The model falls short of the specification's 74 dB at every corner, as the plan expected. The ideal loop itself gives 72.49 dB as its lowest tone, and doc/attempts/model_sndr.md holds three recorded attempts at the row.
+The tones lie on the bins nearest 1, 3, 7, 11 and 17 kHz, because the Hann window's side lobes of a tone between bins reach the noise floor. The model falls short of the specification's 74 dB at every corner. The ideal loop itself gives 72.49 dB as its lowest tone, and doc/attempts/model_sndr.md holds three recorded attempts at the row.
 
-The unit tests (tests/test_model.py, against tests/loop_reference.py, a double-precision loop written apart from the model) check one INT1 step against a typed-in transfer whose gain halves at +0.30 V and -0.45 V and collapses beyond +0.40 V and -0.55 V, in both orders, within 5 % of the hand result; the ideal loop and the loop without the resonator against the reference within 0.5 dB at every tone; the loop with a typed-in INT1 transfer against the reference with the same table; the loop with every block finite bit for bit; and the noise source's in-band figures. The ideal loop's figures against the plan's 73.4 to 74.1 dB stay in as a listed miss (72.49 to 74.71 dB), because a tone's figure moves about ±0.6 dB with its phase alone. tests/test_spectrum.py checks the SNDR function on a known sine in known noise, a doubled noise power, a doubled band, a signal one bin short, a missing window and refused records.
+The unit tests (tests/test_model.py, against tests/loop_reference.py, a double-precision loop written apart from the model) check one INT1 step against a typed-in transfer whose gain halves at +0.30 V and -0.45 V and collapses beyond +0.40 V and -0.55 V, in both orders, within 5 % of the hand result; the ideal loop and the loop without the resonator against the reference within 0.5 dB at every tone; the loop with a typed-in INT1 transfer against the reference with the same table; the loop with every block finite bit for bit; and the noise source's in-band figures. The ideal loop's figures against the plan's 73.4 to 74.1 dB stay in as a listed miss (72.48 to 74.70 dB in the model), because a tone's figure moves about ±0.6 dB with its phase alone. tests/test_spectrum.py checks the SNDR function on a known sine in known noise, a doubled noise power, a doubled band, a signal one bin short, a missing window and refused records.
 
 ## Decimator and flow
 

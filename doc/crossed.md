@@ -94,3 +94,20 @@ sweeps/range.toml runs the modulator at the maximum stable input (±0.75 of full
 | ss_1v62_85c | -6 dBFS, 17 kHz | | 0 | 0 | 0.318 | 0.173 | 0.129 | no DC error, 0.333, 0.209 |
 
 Every row of sweeps/range.toml is met: the error at the maximum stable input is at most 0.1 %FS against 2 %FS, and y1 and y2 stay within 0.35 V of vcm, inside the 469 mV that ota2 and ota_sum hold at ss, 1.62 V and 85 C and inside the 394 mV that ota1 holds there. The tone was not run at ff, 1.62 V and 85 C, where ota1 holds only 321 mV a side, less than the 0.34 V that y1 reaches with the tone at the slow corner. That crossed case stays open with ota1's range (signoff/pending).
+
+## Model
+
+signoff/crossed.toml runs the model bench at ff, 1.62 V and 85 C, where ota1's range is shortest (project row model_sndr_hot_low, against the specification's 74 dB). In the CI run on commit a0a62c4 it read 72.44 dB as the lowest of the five -6 dBFS tones (72.44, 73.01, 72.91, 72.82 and 73.00 dB at 1, 3, 7, 11 and 17 kHz), with ota1's range at 320.4 mV a side and 25.9 uVrms of input-referred noise, and the row stands in signoff/pending with the model's other rows (doc/attempts/model_sndr.md).
+
+`make range` runs the model at every corner and crossing without its noise source, because the noise deck does not settle at ff, 1.98 V and -40 C nor at ss with the passives low and -40 C (design failures, model bench). The figures below are from `make range` on the circuit and benches of commit bf68034, with the range bench as committed in 33ac5d9. The OTA ranges are read from the transfer that the model uses, at the corner's own temperature.
+
+| Corner | ota1 range (mV) | ota2 range (mV) | ota_sum range (mV) | Mean error at 0.95 and 1.0 of full scale (%FS) | SNDR at 17 kHz, -6, -2 and -1 dBFS (dB) |
+|---|---|---|---|---|---|
+| ss_1v62_85c | 393.1 | 471.7 | 472.0 | 0.566, 1.562 | 73.97, 74.83, 70.97 |
+| ff_1v98_m40c | 640.2 | 740.4 | 741.6 | 0.469, 1.660 | 73.61, 74.69, 71.04 |
+| ff_1v62_85c | 320.4 | 456.1 | 457.3 | 0.469, 1.562 | 73.73, 75.28, 70.90 |
+| tt_1v98_25c | 596.1 | 687.3 | 687.6 | 0.469, 1.562 | 73.66, 74.22, 71.61 |
+| ss_rc_low | 475.5 | 538.3 | 538.4 | 0.469, 1.465 | 73.26, 74.52, 70.37 |
+| ff_rc_high | 559.8 | 669.2 | 669.9 | 0.566, 1.758 | 74.13, 73.91, 71.08 |
+
+At every crossing the model stays stable to 0.95 of full scale and carries a 17 kHz tone linearly to -2 dBFS, the same limits as the model with every block ideal, so the loop and not the OTAs' range sets them, even where ota1 holds only 320 mV a side. The datasheet gives the same figures for the locked corners.

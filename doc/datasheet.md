@@ -49,7 +49,7 @@ Every row of the specification with its limit, the figure at the worst corner wh
 | ota1 untrimmed offset, 30 fixed-seed samples | reported | mean -0.44 mV, 3 sigma -5.23 to +4.36 mV | tt | extracted ota1 |
 | Comparator untrimmed offset, 30 fixed-seed samples | reported | 3 sigma -10.97 to +11.50 mV | tt | schematic |
 | Model SNDR at -6 dBFS, lowest of tones at 1, 3, 7, 11 and 17 kHz | at least 74 dB | 72.43 dB (72.67 at tt, 72.45 at fast, 72.44 at ff, 1.62 V, 85 C) | slow | model, missed |
-| Model against transistors, DC mean | at most 1 %FS | 0.048 %FS | every corner, both levels | model and extracted int1 |
+| Model against transistors, DC mean | at most 1 %FS | 0.096 %FS (CI on 33ac5d9) | tt and fast, -0.5 | model and extracted int1 |
 | Model peak SNDR, -3 dBFS at 3 kHz (stretch) | 78 dB | 73.65 dB | tt | model, missed |
 | Decimator testbench failures around the model's bitstream | 0 | 0 | | RTL, Icarus |
 | Decimator unknown outputs after reset | 0 | 0 | | RTL, Icarus |
@@ -70,7 +70,7 @@ The constant-gm bias raises every current with the fast process and the heat, so
 | ff_1v98_m40c (passives low) | 1.98 V | -40 C | 327.7 | `make crossed` on 9cd9088 |
 | ff_1v62_85c (passives low) | 1.62 V | 85 C | 388.7 | `signoff sim sweeps/crossed.toml modulator` on bf68034 |
 | tt_1v98_25c | 1.98 V | 25 C | 326.1 | `make crossed` on 9cd9088 |
-| ss_rc_low (passives low) | 1.62 V | -40 C | «SSRC» | `signoff sim sweeps/crossed.toml modulator`, bench of the final commit on the circuit of bf68034 |
+| ss_rc_low (passives low) | 1.62 V | -40 C | 262.4 | `signoff sim sweeps/crossed.toml modulator`, circuit of bf68034 with the modulator bench of 33ac5d9 |
 | ff_rc_high (passives high) | 1.98 V | 85 C | 313.2 | `signoff sim sweeps/crossed.toml modulator` on bf68034 |
 
 ## Range
@@ -89,7 +89,7 @@ The loop keeps the signal out of the integrators, so their outputs carry the sha
 | ss_rc_low (ss, 1.62 V, -40 C, passives low) | 475.5 | 538.4 | 0.95 | -2 |
 | ff_rc_high (ff, 1.98 V, 85 C, passives high) | 559.8 | 669.9 | 0.95 | -2 |
 
-At every corner and crossing the model's mean at 1.0 of full scale was 1.47 to 1.76 %FS off, and its SNDR at -1 dBFS fell to 70.4 to 71.6 dB, against 73.9 to 75.3 dB at -2 dBFS. The model with every block ideal, run the same way through bench/model_run.py without a parameter file, gave the same limits (1.17 %FS off at 1.0 of full scale, 0.86 at 0.95, and 73.48, 74.59 and 71.69 dB at -6, -2 and -1 dBFS), so the loop, and not the OTAs' range, sets both, even at ff, 1.62 V and 85 C, where ota1 holds only 320 mV a side. ota2's range is within 1.3 mV of ota_sum's at every corner. The transistor modulator was run at ±0.75 of full scale and with a -6 dBFS tone at 17 kHz at the slow corner and at ss, 1.62 V and 85 C (crossed-corners record), with at most 0.1 %FS of error and y1 within 0.35 V of vcm, and at no higher level.
+At every corner and crossing the model's mean at 1.0 of full scale was 1.47 to 1.76 %FS off, and its SNDR at -1 dBFS fell to 70.4 to 71.6 dB, against 73.9 to 75.3 dB at -2 dBFS. The model with every block ideal, run the same way through bench/model_run.py without a parameter file, gave the same limits (1.17 %FS off at 1.0 of full scale, 0.86 at 0.95, and 73.48, 74.59 and 71.69 dB at -6, -2 and -1 dBFS), so the loop, and not the OTAs' range, sets both, even at ff, 1.62 V and 85 C, where ota1 holds only 320 mV a side. ota2's range is within 1.6 mV of ota_sum's at every corner. The transistor modulator was run at ±0.75 of full scale and with a -6 dBFS tone at 17 kHz at the slow corner and at ss, 1.62 V and 85 C (crossed-corners record), with at most 0.1 %FS of error and y1 within 0.35 V of vcm, and at no higher level.
 
 ## Plots
 
@@ -97,7 +97,7 @@ The model's output spectrum at the lowest tone of its worst corner (model bench 
 
 ![Model output spectrum](model_spectrum.png)
 
-The DC error of the transistor modulator at its two CI levels against the model's over a sweep of levels, both at tt with the block parameters of the same modulator run (CI on a0a62c4). Both move in steps of 0.048 %FS, the grain of a 128-bit sinc2 mean:
+The DC error of the transistor modulator at its two CI levels against the model's over a sweep of levels, both at tt with the block parameters of the same modulator run and without the model's noise source (CI on 33ac5d9). Both move in steps of 0.048 %FS, the grain of a 128-bit sinc2 mean:
 
 ![DC transfer](dc_transfer.png)
 

@@ -18,14 +18,14 @@ The DC test takes the sinc2-weighted mean of the last 128 of 192 bits after rese
 | Quantization: the loop's own bit pattern in 128 bits | 0.144 %FS at -0.5, 0.048 %FS at +0.4 | every corner alike | model, every block ideal | reference loop |
 | Finite gain, each OTA's whole transfer | the error at -0.5 falls to 0.000 %FS, at +0.4 it stays 0.048 %FS | tt, slow, fast and ff, 1.62 V, 85 C alike | model | reference loop |
 | Settling, slew and the summing-node parasitics, with the gain | 0.096 and 0.048 %FS at fast and at ff, 1.62 V, 85 C; 0.000 and 0.048 %FS at tt; 0.000 and 0.000 %FS at slow | fast, ff, 1.62 V, 85 C | model | reference loop |
-| Everything the model leaves out: switch charge injection, clock feed-through, the comparator's kick-back and the drawn int1's coupling | gap between the transistor and model means, at most one step (0.048 %FS) | every locked corner, both levels | extracted int1 against the model | CI, row model_agreement |
+| Everything the model leaves out: switch charge injection, clock feed-through, the comparator's kick-back and the drawn int1's coupling | gap between the transistor and model means, at most two steps (0.096 %FS at tt and fast, -0.5) | every locked corner, both levels | extracted int1 against the model without its noise source | CI on 33ac5d9, row model_agreement |
 | Untrimmed ota1 offset, which enters like an input offset | 3 sigma -5.2 to +4.4 mV, that is -0.65 to +0.55 %FS | tt | extracted ota1, 30 samples | CI, offset bench |
 | Untrimmed comparator offset, divided by the loop gain ahead of it | 3 sigma -11.0 to +11.5 mV at the comparator, under one step at the input | tt | schematic, 30 samples | CI, offset bench |
 | All mismatch of the modulator together | at most 0.433 %FS over 8 seeds | slow, +0.4 | extracted int1 | make mismatch, 9cd9088 |
 | Circuit noise during the 128 bits | about 25 uVrms in band, 0.003 %FS, far under one step | slow, 85 C | estimate | CI, noise bench |
 | Transistors, every cause together | 0.000 %FS at tt, 0.048 %FS at slow and fast | locked corners | extracted int1 | CI, rows dc_error_typical and dc_error |
 
-The DC error is therefore set by the quantization of a 192-bit test and by the untrimmed offset of ota1, which mismatch spreads over about 0.65 %FS at 3 sigma. The finite gain and settling of the OTAs move the mean by at most two steps. The model leaves out nothing that moves the transistor mean by more than one step at any locked corner.
+The DC error is therefore set by the quantization of a 192-bit test and by the untrimmed offset of ota1, which mismatch spreads over about 0.65 %FS at 3 sigma. The finite gain and settling of the OTAs move the mean by at most two steps. The model leaves out nothing that moves the transistor mean by more than two steps at any locked corner.
 
 ## In-band noise
 

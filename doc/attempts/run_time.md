@@ -57,4 +57,4 @@ The budget is missed after three attempts, and ci-time stays in signoff/pending 
 
 ## With the model and logic
 
-The clean-clone CI of commit bf68034, which adds the model bench, the model beside every modulator run, the decimator's benches, the flow and two faults to the circuit of eee8eb7, passed under `taskset -c 0,1` in 51.8 minutes, with at least 5492 CPU seconds counted from the process list (1.77 times the wall time) and the modulator transients at 467 to 594 CPU seconds. The clean-clone CI of commit a0a62c4 passed on 8 cores in 24.4 minutes. Both ran later on the same day as the runs above, with nothing else on the machine, and every item of the budget was met in them. The same transients had taken 695 to 1171 CPU seconds in the run on eee8eb7, so the machine's speed, not a change of circuit or deck, made the difference, and ci-time was taken off signoff/pending on the strength of these runs. The README's run-time table gives every run.
+The clean-clone CI of commit bf68034, which adds the model bench, the model beside every modulator run, the decimator's benches, the flow and two faults to the circuit of eee8eb7, passed under `taskset -c 0,1` in 51.8 minutes, with at least 5492 CPU seconds counted from the process list (1.77 times the wall time) and the modulator transients at 467 to 594 CPU seconds. The clean-clone CI of commit a0a62c4 passed on 8 cores in 24.4 minutes. Both ran later on the same day as the runs above, with nothing else on the machine, and every item of the budget was met in them. The same transients had taken 695 to 1171 CPU seconds in the run on eee8eb7, so the machine's speed, not a change of circuit or deck, made the difference, and ci-time was taken off signoff/pending on the strength of these runs. The clean-clone CI runs of commit 33ac5d9, whose modulator bench runs the model without its noise, passed in 56.1 minutes under `taskset -c 0,1` (5971 CPU seconds counted, 1.78 times the wall time, modulator transients at 501 to 600 CPU seconds) and in 21.9 minutes on 8 cores. The README's run-time table gives every run.
