@@ -28,23 +28,10 @@ class BlockError(Exception):
 
 def header_text():
     """The corner's models, options, temperature and supply, as the sign-off tool wrote them."""
-    path = os.environ.get("SIGNOFF_HEADER", "")
-    if path and Path(path).is_file():
-        return Path(path).read_text()
-
-    # a deck's post script gets no header file, so the deck's own lines ahead of its cells are used
-    deck = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.sp"
-    lines = []
-    for line in deck.read_text().splitlines():
-        if line.strip().lower().startswith(".include") and line.split()[-1].endswith("cells.spice"):
-            break
-        lines.append(line)
-    else:
-        raise BlockError(f"{deck}: no cells include, so no header")
-    text = "\n".join(lines[1:]) + "\n"
-    if ".temp" not in text or ".param vdd" not in text:
-        raise BlockError(f"{deck}: the header has no .temp or .param vdd")
-    return text
+    path = Path(os.environ["SIGNOFF_HEADER"])
+    if not path.is_file():
+        raise BlockError(f"{path}: no header file")
+    return path.read_text()
 
 
 def run_deck(name, body, header, netlist, work):
