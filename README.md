@@ -54,7 +54,7 @@ int1 and ota1 are drawn, and every bench that holds them simulates their extract
 | ota2 common-mode phase margin | at least 55 deg | 59.9 deg | slow | ota2_loop | schematic | met |
 | ota_sum phase margin, lower phase | at least 55 deg | 77.7 deg | fast | sum_loop | schematic | met |
 | ota_sum common-mode phase margin | at least 55 deg | 66.6 deg | slow | sum_loop | schematic | met |
-| Bias start-up, settling after vdd passes 1.62 V | at most 20 us | 4.26 us | slow, 10 us ramp | startup | extracted ota1 | met |
+| Bias start-up, each of the 28 branches below within 2 % after vdd passes 1.62 V | at most 20 us | 4.26 us | slow, 10 us ramp | startup | extracted ota1 | met |
 | Bias branches stuck after the ramp (28 branches) | 0 | 0 | every corner and ramp | startup | extracted ota1 | met |
 | Input-referred noise over 20 kHz, estimate | at most 30 uVrms | 25.5 uVrms (kT/C 14.4, thermal 19.5 with n = 5.0, flicker 8.1) | slow, 85 C | noise | extracted ota1 | met |
 | ota1 untrimmed offset, 30 samples | reported | mean -0.44 mV, sigma 1.60 mV, 3 sigma -5.2 to +4.4 mV | tt | offset | extracted ota1 | reported |
@@ -78,6 +78,8 @@ int1 and ota1 are drawn, and every bench that holds them simulates their extract
 | Comparator decision ahead of p1 (project) | at least 1 ns | 6.46 ns | fast | comparator | schematic | met |
 | Retime errors of dout and decisions against inputs over 20 mV (project) | 0 | 0 and 0 | every corner, both levels | modulator | extracted | met |
 | Settled y1 and y2 excursion from vcm (project) | at most 0.46 V | 0.31 and 0.17 V | fast | modulator | extracted | met |
+
+The two bias start-up rows count the 28 branches that set the core current or bias a stage, which the startup bench reads: the bias cell's two core branches, its two cascode bias legs and its four outputs; in each OTA the bias diode, the vcn, vbn, vcp and vbp bias legs and the tail; in the comparator the bias diode and the preamplifier tail. The bias cell's start-up pull-up, two pfet_01v8 of w=0.5 l=20 in series into the nbias-gated sink, biases no stage and is not counted: its standing current, sized to stay under 0.5 uA, follows vdd by design, so on a slow ramp it reaches its final value only when the supply does.
 
 The comparator's offset samples differ from those of the earlier schematic runs (mean 1.16 mV, sigma 4.85 mV), although the comparator is unchanged. The offset bench draws the mismatch of ota1 and the comparator in one run, and the extracted ota1 has more devices than its schematic, which presumably gives the comparator's devices other draws. This was not checked further.
 

@@ -43,7 +43,7 @@ Every row of the specification with its limit, the figure at the worst corner wh
 | ota2 common-mode loop phase margin | at least 55 deg | 59.9 deg | slow | schematic |
 | ota_sum phase margin, lower of both phases | at least 55 deg | 77.7 deg | fast | schematic |
 | ota_sum common-mode loop phase margin | at least 55 deg | 66.6 deg | slow | schematic |
-| Bias start-up, every branch within 2 % after vdd passes 1.62 V, ramps of 10 us to 1 ms | at most 20 us | 4.26 us | slow, 10 us ramp | schematic bias cell, extracted ota1 |
+| Bias start-up, each of the 28 branches below within 2 % after vdd passes 1.62 V, ramps of 10 us to 1 ms | at most 20 us | 4.26 us | slow, 10 us ramp | schematic bias cell, extracted ota1 |
 | Bias branches stuck after the ramp | 0 | 0 of 28 | every corner and ramp | schematic bias cell, extracted ota1 |
 | Input-referred in-band noise over 20 kHz, an estimate from .noise and sampled kT/C | at most 30 uVrms | 25.5 uVrms | slow, 85 C | estimate, extracted ota1 |
 | ota1 untrimmed offset, 30 fixed-seed samples | reported | mean -0.44 mV, 3 sigma -5.23 to +4.36 mV | tt | extracted ota1 |
@@ -56,6 +56,8 @@ Every row of the specification with its limit, the figure at the worst corner wh
 | Decimator routing violations, stock OpenROAD flow | 0 | 0 | | routed sky130hd |
 | Decimator setup and hold slack at the slow corner, 5 % derate | at least 0 ns | 299.10 and 0.745 ns | ss, 100 C, 1.60 V | routed sky130hd |
 | Decimator setup and hold slack at the fast corner, 5 % derate | at least 0 ns | 308.86 and 0.209 ns | ff, -40 C, 1.95 V | routed sky130hd |
+
+The two bias start-up rows count the 28 branches that set the core current or bias a stage, which the startup bench reads: the bias cell's two core branches, its two cascode bias legs and its four outputs; in each OTA the bias diode, the vcn, vbn, vcp and vbp bias legs and the tail; in the comparator the bias diode and the preamplifier tail. The bias cell's start-up pull-up, two pfet_01v8 of w=0.5 l=20 in series into the nbias-gated sink, biases no stage and is not counted: its standing current, sized to stay under 0.5 uA, follows vdd by design, so on a slow ramp it reaches its final value only when the supply does.
 
 ## Power
 
