@@ -59,7 +59,7 @@ int1 and ota1 are drawn, and every bench that holds them simulates their extract
 | Input-referred noise over 20 kHz, estimate | at most 30 uVrms | 25.5 uVrms (kT/C 14.4, thermal 19.5 with n = 5.0, flicker 8.1) | slow, 85 C | noise | extracted ota1 | met |
 | ota1 untrimmed offset, 30 samples | reported | mean -0.44 mV, sigma 1.60 mV, 3 sigma -5.2 to +4.4 mV | tt | offset | extracted ota1 | reported |
 | Comparator untrimmed offset, 30 samples | reported | mean 0.26 mV, sigma 3.75 mV, 3 sigma -11.0 to +11.5 mV | tt | offset | schematic comparator | reported |
-| Model SNDR at -6 dBFS, lowest of five tones, worst corner | at least 74 dB | 72.43 dB (72.67 at tt, 72.45 at fast) | slow | model | model, blocks extracted and schematic | unmet, pending after three recorded attempts |
+| Model SNDR at -6 dBFS, lowest of five tones, worst corner | at least 74 dB | 72.43 dB (72.67 at tt, 72.45 at fast) | slow | model | model, blocks extracted and schematic | unmet, out of reach in the lock after three recorded attempts, pending |
 | Model against transistors, DC mean | at most 1 %FS | 0.096 %FS (two steps of the sinc2 mean, CI on 33ac5d9) | tt and fast at -0.5 | modulator | model and extracted int1 | met |
 | Model peak SNDR at -3 dBFS, 3 kHz (stretch) | 78 dB | 73.65 dB | tt | model | model | printed only |
 | Decimator testbench failures and unknown outputs after reset | 0 | 0 and 0 | | decimator | RTL | met |
@@ -355,7 +355,7 @@ The model bench (bench/model.py, through bench/model_blocks.py) takes the parame
 | fast | 72.45 | | 486.8 | 25.9 | CI on a0a62c4 |
 | ff, 1.62 V, 85 C | 72.44 | | 320.4 | 25.9 | CI on a0a62c4, signoff/crossed.toml |
 
-The tones lie on the bins nearest 1, 3, 7, 11 and 17 kHz, because the Hann window's side lobes of a tone between bins reach the noise floor. The model falls short of the specification's 74 dB at every corner. The ideal loop itself gives 72.49 dB as its lowest tone, and doc/attempts/model_sndr.md holds three recorded attempts at the row.
+The tones lie on the bins nearest 1, 3, 7, 11 and 17 kHz, because the Hann window's side lobes of a tone between bins reach the noise floor. The model falls short of the specification's 74 dB at every corner. The ideal loop itself gives 72.49 dB as its lowest tone, and doc/attempts/model_sndr/ holds three recorded attempts at the row, one a file, which the lock names in the row's out_of_reach key.
 
 The unit tests (tests/test_model.py, against tests/loop_reference.py, a double-precision loop written apart from the model) check one INT1 step against a typed-in transfer whose gain halves at +0.30 V and -0.45 V and collapses beyond +0.40 V and -0.55 V, in both orders, within 5 % of the hand result; the ideal loop and the loop without the resonator against the reference within 0.5 dB at every tone; the loop with a typed-in INT1 transfer against the reference with the same table; the loop with every block finite bit for bit; and the noise source's in-band figures. The ideal loop's figures against the plan's 73.4 to 74.1 dB stay in as a listed miss (72.48 to 74.70 dB in the model), because a tone's figure moves about ±0.6 dB with its phase alone. tests/test_spectrum.py checks the SNDR function on a known sine in known noise, a doubled noise power, a doubled band, a signal one bin short, a missing window and refused records.
 
@@ -390,6 +390,6 @@ Each fault is a patch under tests/faults/ that `signoff run` applies to a copy o
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet, and CI prints it. Every part of the specification is built. The open rows are ota1's output range at the hot corners at 1.62 V, the range of ota2 and ota_sum at ff, 1.62 V and 85 C, and the model's SNDR at every corner, which the second-order single-bit loop of the plan cannot reach (doc/attempts/model_sndr.md, three recorded attempts). The model's ideal-loop figures against the plan's 73.4 to 74.1 dB stay in tests/test_model.py as a listed miss, marked as an expected failure with its measured figures.
+`signoff/pending` lists every row that is not met yet, and CI prints it. Every part of the specification is built. The open rows are ota1's output range at the hot corners at 1.62 V, the range of ota2 and ota_sum at ff, 1.62 V and 85 C, and the model's SNDR at every corner, which the second-order single-bit loop of the plan cannot reach (doc/attempts/model_sndr/, three recorded attempts, out of reach in the lock). The model's ideal-loop figures against the plan's 73.4 to 74.1 dB stay in tests/test_model.py as a listed miss, marked as an expected failure with its measured figures.
 
 The design reviews of the plan, of the first cut and of the drawn first integrator, with the cover of each finding, are in `doc/design_review.rst`, the failures met while designing in `doc/failures.md`, the recorded attempts in `doc/attempts/`, the error budget in `doc/error_budget.md` and the datasheet in `doc/datasheet.md`.

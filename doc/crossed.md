@@ -97,7 +97,7 @@ Every row of sweeps/range.toml is met: the error at the maximum stable input is 
 
 ## Model
 
-signoff/crossed.toml runs the model bench at ff, 1.62 V and 85 C, where ota1's range is shortest (project row model_sndr_hot_low, against the specification's 74 dB). In the CI run on commit a0a62c4 it read 72.44 dB as the lowest of the five -6 dBFS tones (72.44, 73.01, 72.91, 72.82 and 73.00 dB at 1, 3, 7, 11 and 17 kHz), with ota1's range at 320.4 mV a side and 25.9 uVrms of input-referred noise, and the row stands in signoff/pending with the model's other rows (doc/attempts/model_sndr.md).
+signoff/crossed.toml runs the model bench at ff, 1.62 V and 85 C, where ota1's range is shortest (project row model_sndr_hot_low, against the specification's 74 dB). In the CI run on commit a0a62c4 it read 72.44 dB as the lowest of the five -6 dBFS tones (72.44, 73.01, 72.91, 72.82 and 73.00 dB at 1, 3, 7, 11 and 17 kHz), with ota1's range at 320.4 mV a side and 25.9 uVrms of input-referred noise, and the row stands in signoff/pending with the model's other rows (the model SNDR attempts, doc/attempts/model_sndr/).
 
 `make range` runs the model at every corner and crossing without its noise source, because the noise deck does not settle at ff, 1.98 V and -40 C nor at ss with the passives low and -40 C (design failures, model bench). The figures below are from `make range` on the circuit and benches of commit bf68034, with the range bench as committed in 33ac5d9. The OTA ranges are read from the transfer that the model uses, at the corner's own temperature.
 
