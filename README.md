@@ -79,7 +79,7 @@ int1 and ota1 are drawn, and every bench that holds them simulates their extract
 | Retime errors of dout and decisions against inputs over 20 mV (project) | 0 | 0 and 0 | every corner, both levels | modulator | extracted | met |
 | Settled y1 and y2 excursion from vcm (project) | at most 0.46 V | 0.31 and 0.17 V | fast | modulator | extracted | met |
 
-The two bias start-up rows count the 28 branches that set the core current or bias a stage, which the startup bench reads: the bias cell's two core branches, its two cascode bias legs and its four outputs; in each OTA the bias diode, the vcn, vbn, vcp and vbp bias legs and the tail; in the comparator the bias diode and the preamplifier tail. The bias cell's start-up pull-up, two pfet_01v8 of w=0.5 l=20 in series into the nbias-gated sink, biases no stage and is not counted: its standing current, sized to stay under 0.5 uA, follows vdd by design, so on a slow ramp it reaches its final value only when the supply does.
+The 28 branches of the two bias start-up rows are those that set the core current or bias a stage, named under the Characteristics table of the datasheet; the bias cell's start-up pull-up biases no stage, follows vdd by design and is not counted.
 
 The comparator's offset samples differ from those of the earlier schematic runs (mean 1.16 mV, sigma 4.85 mV), although the comparator is unchanged. The offset bench draws the mismatch of ota1 and the comparator in one run, and the extracted ota1 has more devices than its schematic, which presumably gives the comparator's devices other draws. This was not checked further.
 
