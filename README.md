@@ -136,10 +136,10 @@ The plan's budget and the figures of the two clean-clone CI runs of commit 33ac5
 | Model run beside the transistors | 2 CPU minutes a run | a few seconds | met |
 | Decimator bench and reset test | 1 CPU minute | about 1 s | met |
 | Flow script | 8 CPU minutes | 5.2 minutes (312 s by its own record) | met |
-| Whole CI on two CPUs | 95 minutes with the model and logic | 56.1 minutes (3364 s, rc 0), with at least 5971 CPU seconds counted, 1.78 times the wall time, so the confinement held | met |
-| Whole CI on 8 cores | 30 minutes | 21.9 minutes (1313 s, rc 0) | met |
+| Whole CI on two CPUs | 95 minutes with the model and logic | 86.3 minutes (5179 s, rc 0) on commit b28abde, with 10231 CPU seconds counted by `/usr/bin/time` over the whole run, 1.98 times the wall time, so the confinement held; 56.1 minutes on commit 33ac5d9 | met |
+| Whole CI on 8 cores | 30 minutes | 24.6 minutes (1474 s, rc 0) on commit b28abde; 21.9 minutes (1313 s) on commit 33ac5d9 | met |
 
-Both runs printed the same figures. The clean-clone CI of commit bf68034, whose modulator bench still ran the model with its noise, took 51.8 minutes under `taskset -c 0,1` (5492 CPU seconds counted), and that of commit a0a62c4 took 24.4 minutes on 8 cores.
+The b28abde figures come from clean-clone runs on 2026-12-22 with ../shared beside the clone, an empty HOME and CI=true, one after the other with nothing else on the machine; their circuits and model are those of 33ac5d9, and their benches differ only by the removal of an unused fallback from the model bench (commit 2233928). Both printed the same figures, as did the two runs of 33ac5d9. The two-CPU run of b28abde took 1.54 times as long as that of 33ac5d9, which leaves 8.7 minutes to the budget; its CPU time was counted in all by `/usr/bin/time`, not from the process list, so it is not comparable with the 5971 CPU seconds above, which are a lower bound. The clean-clone CI of commit bf68034, whose modulator bench still ran the model with its noise, took 51.8 minutes under `taskset -c 0,1` (5492 CPU seconds counted), and that of commit a0a62c4 took 24.4 minutes on 8 cores.
 
 The same circuit ran much slower in the clean-clone CI of commit eee8eb7 earlier on the same day: 84.7 minutes under `taskset -c 0,1`, with the modulator transients at 695 to 1171 CPU seconds against 501 to 600 here, and 38.2 minutes on 8 cores. CPU time on a machine of this kind depends on what shares the host. On this machine a 35-clock copy of the modulator deck took about the same CPU time alone as with two other copies going, but 2.4 to 2.6 times as much with about 25 runs on the 8 cores, so every figure here comes from runs with nothing else on the machine. Scaled by the CPU time of the model and logic benches here, a CI as slow as the one on eee8eb7 would need about 91 minutes with the model and logic, an estimate that no run has checked. The attempts at the budget before the model and logic are in doc/attempts/run_time.md.
 
